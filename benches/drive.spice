@@ -1,0 +1,16 @@
+* Chala testbench drive: source impedance and trim pins
+.param trim_code=8 source_noise=1
+
+* 10 kohm differential source, driven from src_p and src_n by the deck
+Rsource_p src_p inp 5k noisy={source_noise}
+Rsource_n src_n inn 5k noisy={source_noise}
+
+* trim code as 1.8 V CMOS levels that follow the supply ramp
+Etrim3 trim3_drive 0 vdd 0 {floor(trim_code/8)}
+Etrim2 trim2_drive 0 vdd 0 {floor(trim_code/4) - 2*floor(trim_code/8)}
+Etrim1 trim1_drive 0 vdd 0 {floor(trim_code/2) - 2*floor(trim_code/4)}
+Etrim0 trim0_drive 0 vdd 0 {trim_code - 2*floor(trim_code/2)}
+Rtrim3 trim3_drive trim3 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim0 trim0_drive trim0 1k

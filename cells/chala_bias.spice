@@ -1,0 +1,51 @@
+* Chala bias: constant-gm reference, tail bias and common-mode level
+.include wires/chala_bias.spice
+.subckt chala_bias vdd vss vbn vbc vcmi
+
+* beta multiplier, K = 8
+XP1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PMOS unit, 1 uA, 240 um2 and low W/L for matching
+XP2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ 27 squares, 37 nA per square for gm/ID 24, L=2.8 keeps ngate light
+XN2A pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ eight copies of the unit
+XN2B pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XN2C pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XN2D pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XN2E pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XN2F pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XN2G pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XN2H pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XRBA degen vss vss sky130_fd_pr__res_high_po_0p35 l=132.7 $ two 131 kohm strips make 66 kohm for 1 uA at tt, split for matching
+XRBB degen vss vss sky130_fd_pr__res_high_po_0p35 l=132.7
+
+* reference diode for vbn
+* The diode is three tail units in parallel. A series-parallel array drifts
+* from a single tail unit by up to 4% between the cold and hot corners.
+XP3A vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one PMOS unit per diode unit
+XP3B vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP3C vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XN3A vbn vbc mirror_drain vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail cascode, one per diode unit
+XN3B vbn vbc mirror_drain vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN3C vbn vbc mirror_drain vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDA mirror_drain vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit, three for 0.55% sigma at 3 uA
+XDB mirror_drain vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDC mirror_drain vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode gate
+XP4 vbc pgate vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half a PMOS unit, 0.5 uA
+XN4 vbc vbc replica_source vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail cascode density at 0.5 uA
+XRC replica_source vss vss sky130_fd_pr__res_high_po_0p35 l=480 $ 480 kohm, 0.25 V across every tail mirror at tt
+
+* common-mode level
+XRCM vdd vcmi vss sky130_fd_pr__res_high_po_0p35 l=199 $ 199 kohm at 0.5 uA, 93 mV like a stage-1 output
+XN5 vcmi vbc cm_tail vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail cascode density
+XN6 cm_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a tail unit
+
+* start-up
+* The pull-up and its clear both watch vbc. The kick stops once the PMOS
+* mirror has charged vbc, and the pull-up then passes only tens of nA.
+XS1A start vbc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, longest bin, for a small leftover current
+XS2 start vbc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the near-zero state (vbc about 0.45 V) never clears the kick
+XS3 pgate start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick of a few uA, so pgate is not slammed to vss
+
+Xwires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start vss chala_bias_wires
+.ends chala_bias

@@ -1,0 +1,13 @@
+* Chala bias wire loads
+.subckt chala_bias_wires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start vss
+Cvcmi vcmi vss 40f
+Cpgate pgate vss 30f
+Cngate ngate vss 40f
+Cdegen degen vss 40f
+Cvbn vbn vss 20f
+Cmirror mirror_drain vss 10f
+Cvbc vbc vss 15f
+Creplica replica_source vss 60f
+Ccmtail cm_tail vss 5f
+Cstart start vss 5f
+.ends chala_bias_wires

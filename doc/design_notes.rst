@@ -1,0 +1,98 @@
+Design notes
+============
+
+Each failure we met while building the first transistor-level circuit,
+with its cause and the fix. Figures are from schematic runs at tt unless a
+corner is named.
+
+Sizing
+------
+
+**Pairs sized on a lone device ran above 24 S/A in the cell.** A W=40 L=0.5
+device at 1 uA gave 24.3 S/A with its source grounded, but 26 to 27 S/A
+inside a pair, because the pair's source sits near 1 V and body bias lowers
+the slope factor. We sized every pair in place instead: W=14 L=1 in stage 1,
+W=18.7 L=1 in stage 2, W=18 L=1 in the input cell and two W=33 L=8 per side
+in the offset loop, each within 0.5 % of 24 S/A at tt.
+
+**Narrow L=4 mirrors carried less than their width ratio.** A W=1.28 leg
+carried 0.74 of the 8 um per uA rule (0.65 at ss_cold), and a W=3.1
+feedback tail ran 14 % low at tt and 21 % low at ss_cold, which moved the
+loop gain over corners. The trim legs were set from simulation at tt
+(W = 1.64, 3.02, 5.27, 10.19 and a 22.1 base), and each feedback tail is now
+two wider L=4 devices in series (W=6.5 and W=9.7), within 2 % of its ratio.
+
+**Longer stage pairs would not fit the pole budget.** L=2 pairs tracked the
+bias about 2 % better at ss_cold, but each gate then loads 200 to 270 fF,
+which alone fills stage 2's node budget for an 8 MHz pole. The pairs stay
+at L=1.
+
+Poles and loops
+---------------
+
+**The offset loop's low-pass came out slow.** With the planned 20 pF
+floating capacitor the differential time constant was 100 us instead of
+94 us, because the L=8 pair gates add about 2.4 pF per side. The capacitor
+was cut to 18.8 pF.
+
+**The input cell's pole depends on stage 1's real input.** Stage 1's pairs
+load about 80 fF less than the planned W=60 L=0.5 devices, which put the
+input pole at 3.6 MHz. The pole capacitor was resized against the real
+stage 1 (3.4 MHz at tt).
+
+**Stage 2's last cell lost gain to the offset loop's sense.** The 2.35 Mohm
+sense resistors in parallel with the 44 kohm load lower that cell's gain to
+2.09, so stage 2's feedback tail was raised from 0.58 to 0.61 uA to hold
+its loop gain.
+
+**The loop gain spreads wider than 1.2 to 1.8 over corners.** In the whole
+circuit the stage loop gains are 1.53 and 1.49 at tt, but fall to 1.10 and
+1.13 at ss_cold and rise to 1.81 and 1.75 at ff_hot (``loops``, whole
+``signoff run`` on the schematic). The loop gain goes as the cube of each
+cell's gm*R, and gm*R follows the multiplier only where both run at the
+same inversion level. Cold corners push every device toward strong
+inversion, where the multiplier's gm*R_b falls. Phase and gain margin hold
+at every corner (at least 80 degrees and 12.1 dB), but the project rows
+``stage1_loop_gain`` and ``stage2_loop_gain`` stay pending until the bias
+tracks better.
+
+Bias and start-up
+-----------------
+
+**A series-parallel diode drifted from the tails.** The first ``vbn`` diode
+was an array of tail units in series and parallel. Its current ratio to a
+single tail unit moved by up to 4 % between the cold and hot corners,
+because the stacked devices see other drain voltages than a tail does. The
+diode is now three tail units in parallel, each under a cascode like the
+tails.
+
+**Start-up from a slow ramp stalled at ss_cold.** With a 1 ms supply ramp
+the bias took 53.8 us to start at ss_cold. The multiplier rested in a
+near-zero state with ``vbc`` at about 0.44 V, enough for the W=8 L=1 clear
+device to hold the kick off until the supply reached about 1.52 V. The
+clear device is now W=0.42 L=8, too weak to win against the pull-up in that
+state but strong enough to stop the kick once the mirror runs. Start-up now
+takes 5.3 to 9.4 us over the corners, and the start node rests below
+18 mV, so the kick is off in operation.
+
+Benches and measurements
+------------------------
+
+**The duty measurement lost the first pulse of the second burst.** Its own
+test found 15 pulses instead of 16. The trailing pulse of the first burst
+left the hysteresis decision high, and idle ripple never crosses -25 mV, so
+the second burst's first rise was not seen. The decision now starts low at
+each window unless the output is already above +25 mV.
+
+**The noise deck gave no data.** A ``save`` of a few nodes before
+``noise`` left ngspice with nothing to integrate. The noise deck saves
+everything.
+
+**Measures in a dc sweep inside .control failed.** ``meas dc`` reported
+"out of interval" for points inside the sweep. Device sweeps for sizing
+were read from ``wrdata`` files instead.
+
+**A value from the operating point was gone after the ac run.** A vector
+made with ``let`` in the op plot is not visible once ``ac`` has made a new
+plot, so every bench makes its dead-bias decision before the analysis that
+follows.

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reading and hand
+calculation against the specification, and a second time by reading the
+plan alone. Each finding below is a failing case worked through the plan,
+with the fix we took and the test or run that covers it. Where the part
+that a fix needs is not built yet, the finding waits for it and its row
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The model's block runs draw a mismatch of their own, so the trim
+       search cancels an error that the replayed sample does not have. The
+       replay error grows to 0.6 to 1.4 dB sigma and a 29 to 31 dB window
+       is missed in one of 24 samples with high probability.
+     - breaks ``trimmed_gain``
+     - The model takes gains and tail currents from the replayed sample
+       itself (``.op`` and inner-net ``.ac`` at 1.8 V and 27 C, same seed,
+       same netlist). Block runs give only poles and limiting levels.
+     - Waits for the model and the ``trim`` bench (pending).
+   * - R2
+     - The search clears a bit whenever the amplitude is high, so it ends
+       on the highest code at or below 30 dB, up to 0.48 dB low.
+     - breaks ``trimmed_gain`` with R1 or R4
+     - Target half a step above 30 dB (about 30.2 dB).
+     - Waits for the trim logic; its bench needs a case whose model gain
+       lies exactly between two codes (pending).
+   * - R3
+     - Loads sized for 28 S/A while the devices give 18 to 24 S/A leave
+       the chain at 13 to 25 dB.
+     - breaks ``gain``
+     - Every gm device is sized at 24 S/A from a simulated gm/ID, and each
+       load is R = 2 A0 / ((gm/ID) I).
+     - ``make gmid`` (gm/ID and gm*R of stage 1's last cell at tt and
+       code 8, from the ``ac`` bench): 24.0 S/A and 2.24 on the schematic.
+       ``ac`` gain at code 8 and tt is 30.0 dB.
+   * - R4
+     - A reference-current error shared by every tail moves the chain gain
+       by 0.3 dB per 1 %, and 100 um2 bias devices give 0.97 dB sigma,
+       beyond the trim range.
+     - breaks ``trimmed_gain``
+     - K = 8 and bias-path devices of about 500 um2, for 1 % sigma or less.
+     - ``make gain-sigma`` (30 samples at code 8 and tt, outside CI) gives
+       0.33 dB sigma on the schematic, above the 0.3 dB budget, so it is
+       listed as pending. The trim codes at ss and ff wait for the trim
+       bench.
+   * - R5
+     - Tail V_DS differs from the diode's by up to 1.3 V over corners, so
+       plain mirrors move the loop gain by about 15 %.
+     - risk to ``peaking`` and the gain-margin rows
+     - Cascoded tails with a wide-swing cascoded diode, loop gain centred
+       at 1.4.
+     - ``loops`` prints each stage's loop gain beside its margins, held by
+       the project rows ``stage1_loop_gain`` and ``stage2_loop_gain``
+       (1.2 to 1.8). Both miss at ss_cold and stage 1 at ff_hot (1.10 to
+       1.81), so they are pending; the margins hold at every corner.
+   * - R6
+     - A stage 2 whose peak coincides with stage 1's adds the two, 2.9 dB
+       at 1.5 times the width with the input pole left out.
+     - risk to ``peaking``
+     - Reworked by case 3 of the second review below.
+     - ``ac`` peaking at every corner, codes 0 and 15.
+   * - R7
+     - The high-pass filter and the offset loop leave a 7 to 9 us pulse
+       after each burst, and a whole-burst duty window counts it (57 %).
+     - breaks ``duty_40mv`` and ``duty_400mv`` through the bench
+     - The duty window runs from the burst's first input edge to its last
+       plus half a bit, with +-25 mV hysteresis, and the bench prints the
+       pulse count.
+     - ``tests/test_measure.py`` (a synthetic trace with the trailing pulse
+       and idle ripple gives 50 % and 16 pulses) and ``burst`` at tt.
+   * - R8
+     - The model row bounds only fH, about 1.2 dB at the band edge, while
+       the trim rests on the model's midband gain.
+     - risk to ``trimmed_gain``
+     - The ``model`` bench also prints the 450 kHz gain error, held to
+       0.3 dB by a project row.
+     - Waits for the model (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The rows that the specification holds on the extracted circuit
+       (gain, both band edges, peaking) sit in a configuration of kind
+       models, and no configuration of kind analog is planned for the two
+       drawn stages. A stage drawn with too much wiring capacitance or an
+       LVS error would still pass on its schematic.
+     - breaks the extracted rows once the stages are drawn
+     - When a stage is drawn, its ``[[cell]]`` in ``signoff/chala.toml``
+       gets its layout, so every row of ``chala`` runs on the whole circuit
+       with the extracted stage in place, and the stage gets a
+       configuration of kind analog with DRC, LVS and a row of its own.
+     - Waits for the layout (pending, under the drawn stages).
+   * - 2
+     - A tester that holds ``cmp_valid`` high for several clocks has one
+       stale comparison decide several bits. A nominal part then ends at
+       code 15 (31.9 dB) instead of 8.
+     - breaks ``trimmed_gain``
+     - The search synchronises ``cmp_valid``, takes one comparison per
+       rising edge, and needs it low again before the next bit. The
+       handshake is stated for the tester.
+     - Waits for the trim logic; its bench must send long and asynchronous
+       pulses (pending).
+   * - 3
+     - With stage 2 at 3.5 times stage 1's width its peak lies near
+       11.5 MHz, where the chain is already 30 dB down, so it fills none
+       of stage 1's droop and the input cell does all the equalising.
+     - the design's technique not used
+     - Stage 2's cell poles moved to 2.0 times stage 1's, with MIM pole
+       capacitors in both stages so that the ratio tracks. A behavioural
+       sweep with the input pole included gave a flat chain at 4.4 MHz
+       nominally. For loop gains from 1.2 to 1.8 it peaked by at most
+       0.55 dB with the input pole at 0.85 of stage 1's, and by 1.2 dB with
+       it at 1.0. On the schematic the ratio is 1.95 to 2.07 and peaking
+       at most 0.25 dB over the corners.
+     - The project row ``stage_width_ratio`` (1.5 to 2.5, from the ``ac``
+       bench's inner nets) and ``ac`` peaking.
