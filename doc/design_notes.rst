@@ -56,6 +56,15 @@ at every corner (at least 80 degrees and 12.1 dB), but the project rows
 ``stage1_loop_gain`` and ``stage2_loop_gain`` stay pending until the bias
 tracks better.
 
+**The gain spread from mismatch is above its budget.** Over 30 samples at
+code 8 and tt the midband gain has a sigma of 0.33 dB (``make
+gain-sigma``), against 0.3 dB budgeted. The same run gives 0.15 dB for
+stage 1 and 0.12 dB for stage 2 from the inner nets, so about 0.27 dB
+belongs to the input cell and the tail current it shares with the bias.
+That split is a subtraction, and the bias error is shared by all three, so
+it is only a guide. No fix has been made yet. The figure stands in
+``signoff/pending`` until the trim bench judges ``trimmed_gain``.
+
 Bias and start-up
 -----------------
 
@@ -87,6 +96,10 @@ each window unless the output is already above +25 mV.
 **The noise deck gave no data.** A ``save`` of a few nodes before
 ``noise`` left ngspice with nothing to integrate. The noise deck saves
 everything.
+
+**The gm/ID read-out voided the ac bench.** Its first version computed
+gm*R from ``v(vdd)``, which the bench's ``save`` list left out, and every
+ac run failed. The supply node is now saved as well.
 
 **Measures in a dc sweep inside .control failed.** ``meas dc`` reported
 "out of interval" for points inside the sweep. Device sweeps for sizing

@@ -27,16 +27,18 @@ pins scale only the input cell's tail, from 0.70 to 1.30 of nominal.
 
 ## Results
 
-All figures come from one whole run, `signoff run signoff/chala.toml` on
-2026-12-22, on the schematic with estimated wire loads. No block is drawn
-yet, so nothing here is extracted, and the model is not built. Each row
-gives tt and the worst of the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) at trim codes 0 and 15.
+The figures come from the whole sign-off run that CI made with `.ci/run`
+on a clean clone on 2026-12-22 (`signoff run signoff/chala.toml`), except
+the code-8 gain, which comes from `make gmid` on the same day. All are from
+the schematic with estimated wire loads. No block is drawn yet, so nothing
+here is extracted, and the model is not built. Each row gives tt and the
+worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim
+codes 0 and 15.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
 | Bit errors, both bursts | 0 | 0 | 0 | schematic |
-| Midband gain, codes 0 / 8 / 15 | 26 to 34 dB after trim | 27.0 / 30.0 / 31.9 dB | trim bench not built | schematic (`ac`) |
+| Midband gain, codes 0 / 8 / 15 | 26 to 34 dB after trim | 27.0 / 30.0 / 31.9 dB | trim bench not built | schematic (`ac`; code 8 from `make gmid`) |
 | Lower -3 dB frequency | 10 to 100 kHz | 37.8 kHz | 25.8 kHz (ss_cold) to 52.2 kHz (ff_hot) | schematic |
 | Upper -3 dB frequency | at least 2 MHz | 4.50 MHz | 3.18 MHz (ss_cold) | schematic |
 | Gain peaking | at most 3 dB (stretch 1 dB) | 0.0001 dB | 0.24 dB (ff_hot) | schematic |
