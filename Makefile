@@ -25,11 +25,13 @@ test:
 bench:
 	signoff sim signoff/chala.toml $(BENCH) --corner $(CORNER)
 
-# gm/ID and gm*R of stage 1's last cell at tt and code 8 (design review R3),
-# from the device's operating point in the ac bench
+# gm/ID of the bias unit and every cell pair, and gm*R of stage 1's last
+# cell (design review R3); a device read-out needs the schematic
 gmid:
-	signoff sim signoff/chala.toml ac --corner tt --at trim_code=8 --out build/gmid
-	@grep -h 'stage1_cell' build/gmid/spec/ac/*/run.log
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  signoff sim benches/gmid.toml gmid --corner $$corner --schematic --out build/gmid \
+	    | grep '^gmid' || exit 1; \
+	done
 
 # midband gain spread over 30 mismatch samples at code 8 (design review R4);
 # its configuration lies outside signoff/, so CI does not run it

@@ -6,21 +6,9 @@ Vsource_p src_p 0 dc 0 ac 0.5
 Vsource_n src_n 0 dc 0 ac -0.5
 
 .control
-save vdd vdd#branch outp outn xdut.in_outp xdut.in_outn xdut.s1_outp xdut.s1_outn
-* stage 1's last cell: one input device and the load it drives (design review R3)
-save @m.xdut.xstage1.xs1m3n.msky130_fd_pr__nfet_01v8[gm]
-save @m.xdut.xstage1.xs1m3n.msky130_fd_pr__nfet_01v8[id]
+save vdd#branch outp outn xdut.in_outp xdut.in_outn xdut.s1_outp xdut.s1_outn
 op
 let idd_ua = -i(vdd)*1e6
-
-* gm/ID from the device's own operating point, R from the load's drop over
-* the same drain current (the load carries nothing else)
-let cell_gm = @m.xdut.xstage1.xs1m3n.msky130_fd_pr__nfet_01v8[gm]
-let cell_id = @m.xdut.xstage1.xs1m3n.msky130_fd_pr__nfet_01v8[id]
-let stage1_cell_gm_id = cell_gm/cell_id
-let stage1_cell_gm_r = cell_gm*(v(vdd) - v(xdut.s1_outp))/cell_id
-echo "stage1_cell_gm_id = $&stage1_cell_gm_id"
-echo "stage1_cell_gm_r = $&stage1_cell_gm_r"
 
 * a multiplier resting at zero current gives no figures
 if idd_ua < 10

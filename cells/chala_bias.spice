@@ -1,5 +1,4 @@
 * Chala bias: constant-gm reference, tail bias and common-mode level
-.include wires/chala_bias.spice
 .subckt chala_bias vdd vss vbn vbc vcmi
 
 * beta multiplier, K = 8
@@ -46,6 +45,4 @@ XN6 cm_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 XS1A start vbc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, longest bin, for a small leftover current
 XS2 start vbc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the near-zero state (vbc about 0.45 V) never clears the kick
 XS3 pgate start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick of a few uA, so pgate is not slammed to vss
-
-Xwires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start vss chala_bias_wires
 .ends chala_bias

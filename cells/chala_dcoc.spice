@@ -1,5 +1,4 @@
 * Chala offset cancellation, differential low-pass and NMOS pair
-.include wires/chala_dcoc.spice
 .subckt chala_dcoc vdd vss senp senn outp outn vbn vbc
 
 * low-pass, 2.35 Mohm per side into 18.8 pF floating
@@ -44,6 +43,4 @@ XM2B outn fn tail vss sky130_fd_pr__nfet_01v8 W=33 L=8 ad=9.57 as=9.57 pd=66.58 
 * tail
 XMT lo vbn vss vss sky130_fd_pr__nfet_01v8 W=17.8 L=4 ad=5.162 as=5.162 pd=36.18 ps=36.18 $ 2.25 uA, 1% under the W rule for the wide-device excess
 XMC tail vbc lo vss sky130_fd_pr__nfet_01v8 W=17.8 L=1 ad=5.162 as=5.162 pd=36.18 ps=36.18
-
-Xwires senp senn fp fn outp outn tail vbn vbc vss chala_dcoc_wires
 .ends chala_dcoc

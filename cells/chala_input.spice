@@ -1,5 +1,4 @@
 * Chala input cell, AC-coupled NMOS pair with trimmed tail
-.include wires/chala_input.spice
 .subckt chala_input vdd vss inp inn outp outn vbn vbc vcmi trim3 trim2 trim1 trim0
 
 * input high-pass, 10 pF and 1 Mohm per side
@@ -64,6 +63,4 @@ XMS2 tail trim2 hi2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 XMT3 lo3 vbn vss vss sky130_fd_pr__nfet_01v8 W=10.19 L=4 ad=2.9551 as=2.9551 pd=20.96 ps=20.96 $ 1.28 uA, trim3
 XMC3 hi3 vbc lo3 vss sky130_fd_pr__nfet_01v8 W=10.19 L=1 ad=2.9551 as=2.9551 pd=20.96 ps=20.96
 XMS3 tail trim3 hi3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Xwires inp inn gp gn outp outn tail vcmi vbn vbc trim3 trim2 trim1 trim0 vss chala_input_wires
 .ends chala_input

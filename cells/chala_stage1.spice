@@ -1,6 +1,4 @@
 * Chala gain stage 1, three NMOS cells in a third-order loop
-.include wires/chala_stage1.spice
-
 .subckt chala_stage1 vdd vss inp inn outp outn fbp fbn vbn vbc
 
 * Pole caps float between the two outputs, so each counts twice in the
@@ -44,7 +42,4 @@ XS1FN s1_out1n fbn s1_srcf vss sky130_fd_pr__nfet_01v8 W=2.7 L=1 ad=0.783 as=0.7
 XS1KF s1_srcf vbc s1_tailf vss sky130_fd_pr__nfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ cascode, same W as the mirror
 XS1TFA s1_tailf vbn s1_stackf vss sky130_fd_pr__nfet_01v8 W=6.5 L=4 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 0.4 uA tail, loop gain 1.4
 XS1TFB s1_stackf vbn vss vss sky130_fd_pr__nfet_01v8 W=6.5 L=4 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ lower half of the stacked mirror
-
-* wiring estimate
-XS1WIRES inp inn s1_out1p s1_out1n s1_out2p s1_out2n outp outn fbp fbn s1_src1 s1_src2 s1_src3 s1_srcf vbn vbc vss chala_stage1_wires
 .ends chala_stage1

@@ -1,6 +1,4 @@
 * Chala gain stage 2, three NMOS cells in a third-order loop
-.include wires/chala_stage2.spice
-
 .subckt chala_stage2 vdd vss inp inn outp outn fbp fbn vbn vbc
 
 * Pole caps float between the two outputs, so each counts twice in the
@@ -44,7 +42,4 @@ XS2FN s2_out1n fbn s2_srcf vss sky130_fd_pr__nfet_01v8 W=3.4 L=1 ad=0.986 as=0.9
 XS2KF s2_srcf vbc s2_tailf vss sky130_fd_pr__nfet_01v8 W=9.7 L=1 ad=2.813 as=2.813 pd=19.98 ps=19.98 $ cascode, same W as the mirror
 XS2TFA s2_tailf vbn s2_stackf vss sky130_fd_pr__nfet_01v8 W=9.7 L=4 ad=2.813 as=2.813 pd=19.98 ps=19.98 $ 0.6 uA tail, loop gain 1.4
 XS2TFB s2_stackf vbn vss vss sky130_fd_pr__nfet_01v8 W=9.7 L=4 ad=2.813 as=2.813 pd=19.98 ps=19.98 $ lower half of the stacked mirror
-
-* wiring estimate
-XS2WIRES inp inn s2_out1p s2_out1n s2_out2p s2_out2n outp outn fbp fbn s2_src1 s2_src2 s2_src3 s2_srcf vbn vbc vss chala_stage2_wires
 .ends chala_stage2

@@ -1,4 +1,4 @@
-* Chala bias wire loads
+* Chala bias wire loads, estimated, attached by the top cell
 .subckt chala_bias_wires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start vss
 Cvcmi vcmi vss 40f
 Cpgate pgate vss 30f

@@ -1,4 +1,4 @@
-* Chala offset cancellation wire loads, estimated
+* Chala offset loop wire loads, estimated, attached by the top cell
 .subckt chala_dcoc_wires senp senn fp fn outp outn tail vbn vbc vss
 C1 senp vss 20f
 C2 senn vss 20f

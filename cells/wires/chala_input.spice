@@ -1,4 +1,4 @@
-* Chala input cell wire loads, estimated
+* Chala input cell wire loads, estimated, attached by the top cell
 .subckt chala_input_wires inp inn gp gn outp outn tail vcmi vbn vbc trim3 trim2 trim1 trim0 vss
 C1 inp vss 10f
 C2 inn vss 10f

@@ -1,4 +1,4 @@
-* Chala gain stage 1, estimated wire loads
+* Chala gain stage 1 wire loads, estimated, attached by the top cell
 .subckt chala_stage1_wires inp inn s1_out1p s1_out1n s1_out2p s1_out2n outp outn fbp fbn s1_src1 s1_src2 s1_src3 s1_srcf vbn vbc vss
 CS1W1 inp vss 10f
 CS1W2 inn vss 10f

@@ -1,4 +1,4 @@
-* Chala gain stage 2, estimated wire loads
+* Chala gain stage 2 wire loads, estimated, attached by the top cell
 .subckt chala_stage2_wires inp inn s2_out1p s2_out1n s2_out2p s2_out2n outp outn fbp fbn s2_src1 s2_src2 s2_src3 s2_srcf vbn vbc vss
 CS2W1 inp vss 12f
 CS2W2 inn vss 12f
