@@ -24,7 +24,7 @@ Xdcoc vdd vss outp outn in_outp in_outn vbn vbc chala_dcoc
 * file. The estimates reach each cell's inner nets by their flattened names
 * (xstage1.s1_out1p), and a cell's line goes when its layout lands.
 Xwires vbn vbc vcmi in_outp in_outn s1_outp s1_outn outp outn vss chala_wires
-Xbias_wires vcmi xbias.pgate xbias.ngate xbias.degen vbn xbias.mirror_drain vbc xbias.replica_source xbias.cm_tail xbias.start vss chala_bias_wires
+Xbias_wires vcmi xbias.pgate xbias.ngate xbias.degen vbn xbias.mirror_drain vbc xbias.replica_source xbias.cm_tail xbias.start xbias.unit_drain xbias.bank_drain vss chala_bias_wires
 Xinput_wires inp inn xinput.gp xinput.gn in_outp in_outn xinput.tail vcmi vbn vbc trim3 trim2 trim1 trim0 vss chala_input_wires
 Xstage1_wires in_outp in_outn xstage1.s1_out1p xstage1.s1_out1n xstage1.s1_out2p xstage1.s1_out2n s1_outp s1_outn s1_outp s1_outn xstage1.s1_src1 xstage1.s1_src2 xstage1.s1_src3 xstage1.s1_srcf vbn vbc vss chala_stage1_wires
 Xstage2_wires s1_outp s1_outn xstage2.s2_out1p xstage2.s2_out1n xstage2.s2_out2p xstage2.s2_out2n outp outn outp outn xstage2.s2_src1 xstage2.s2_src2 xstage2.s2_src3 xstage2.s2_srcf vbn vbc vss chala_stage2_wires

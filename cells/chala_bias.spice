@@ -4,17 +4,23 @@
 * beta multiplier, K = 8
 XP1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PMOS unit, 1 uA, 240 um2 and low W/L for matching
 XP2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ 27 squares, 37 nA per square for gm/ID 24, L=2.8 keeps ngate light
-XN2A pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ eight copies of the unit
-XN2B pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XN2C pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XN2D pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XN2E pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XN2F pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XN2G pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XN2H pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=76 L=2.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XRBA degen vss vss sky130_fd_pr__res_high_po_0p35 l=132.7 $ two 131 kohm strips make 66 kohm for 1 uA at tt, split for matching
-XRBB degen vss vss sky130_fd_pr__res_high_po_0p35 l=132.7
+* The unit runs at 500 nA per square, five times the cell pairs' density.
+* The pairs sit about 1 V above the substrate, and the body effect flattens
+* their gm/ID over temperature. The denser unit flattens by the same amount,
+* so that cell gm*R follows the unit's gm*R_b from -40 to 125 C.
+XN1 unit_drain ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for matching
+XN2A bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight copies of the unit
+XN2B bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN2C bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN2D bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN2E bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN2F bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN2G bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN2H bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XK1 ngate vbc unit_drain vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascodes, so that XN2's V_DS no longer follows the supply
+XK2 pgate vbc bank_drain vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRBA degen vss vss sky130_fd_pr__res_high_po_0p35 l=147.3 $ two 145 kohm strips make 73 kohm for 1 uA at tt, split for matching
+XRBB degen vss vss sky130_fd_pr__res_high_po_0p35 l=147.3
 
 * reference diode for vbn
 * The diode is three tail units in parallel. A series-parallel array drifts

@@ -45,20 +45,16 @@ sense resistors in parallel with the 44 kohm load lower that cell's gain to
 2.09, so stage 2's feedback tail was raised from 0.58 to 0.61 uA to hold
 its loop gain.
 
-**The loop gain spreads wider than 1.2 to 1.8 over corners.** In the whole
-circuit the stage loop gains are 1.53 and 1.49 at tt, but fall to 1.10 and
-1.13 at ss_cold and rise to 1.81 and 1.75 at ff_hot (``loops``, whole
-``signoff run`` on the schematic). The loop gain goes as the cube of each
-cell's gm*R, and gm*R follows the multiplier only where both run at the
-same inversion level. Cold corners push every device toward strong
-inversion, where the multiplier's gm*R_b falls. Phase and gain margin hold
-at every corner (at least 80 degrees and 12.1 dB), but the project rows
-``stage1_loop_gain`` and ``stage2_loop_gain`` stay pending until the bias
-tracks better.
+**The loop gain spread wider than 1.2 to 1.8 over corners.** In the first
+whole circuit the stage loop gains were 1.53 and 1.49 at tt, but fell to
+1.10 and 1.13 at ss_cold and rose to 1.81 and 1.75 at ff_hot. The loop gain
+goes as the cube of each cell's gm*R, and gm*R followed the multiplier only
+partly. The bias rework below fixed it, and the loop gains now run 1.29 to
+1.63 (stage 1) and 1.27 to 1.59 (stage 2) over the five corners.
 
 **The gain spread from mismatch is above its budget.** Over 30 samples at
-code 8 and tt the midband gain has a sigma of 0.33 dB (``make
-gain-sigma``), against 0.3 dB budgeted. The same run gives 0.15 dB for
+code 8 and tt the midband gain had a sigma of 0.33 dB (``make
+gain-sigma``), against 0.3 dB budgeted, and 0.327 dB after the bias rework. The same run gives 0.15 dB for
 stage 1 and 0.12 dB for stage 2 from the inner nets, so about 0.27 dB
 belongs to the input cell and the tail current it shares with the bias.
 That split is a subtraction, and the bias error is shared by all three, so
@@ -67,6 +63,75 @@ it is only a guide. No fix has been made yet. The figure stands in
 
 Bias and start-up
 -----------------
+
+**Cell gm*R did not follow the multiplier over temperature.** ``make
+gmid`` showed the multiplier unit holding gm*R_b within 1.54 to 1.63 while
+its gm/ID ran from 30.2 S/A (ss_cold) to 18.1 S/A (ff_hot). Stage 1's last
+pair ran only from 28.6 to 18.9 S/A, so its gm*R moved from 2.05 to 2.38.
+The unit ran at 37 nA per square and L=2.8, the pairs at 107 nA per square
+and L=1, with their sources about 1 V above the substrate. Three changes
+were tried, each over the five corners with ``loops`` and ``make gmid``:
+
+#. Cascodes on both multiplier branches alone held gm*R_b within 1.57 to
+   1.59, but the loop gains still ran 1.16 to 1.76, too close to both
+   limits.
+#. A unit at the pairs' own density and length (W=9.35, L=1) gave loop
+   gains of 1.42 to 1.89 and raised the code-8 gain sigma from 0.33 to
+   0.51 dB, because the unit shrank to 9 um2.
+#. A sweep of the unit's density at L=4 to 12 showed the least gm*R spread
+   near 500 nA per square (7 % against 16 % before). The body effect
+   flattens the pairs' gm/ID over temperature, and a denser unit flattens
+   its own by the same amount. The unit is now W=20 L=8 (160 um2) with both
+   branches cascoded from ``vbc``, and R_b went from 66 to 73 kohm to hold
+   1 uA at tt. The loop gains run 1.27 to 1.63 and the gain sigma is
+   0.327 dB.
+
+The code-8 midband gain before and after, from ``ac`` on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dB)
+     - After (dB)
+   * - tt
+     - 30.00
+     - 30.63
+   * - ss_cold
+     - 27.29
+     - 29.67
+   * - ss_hot
+     - 31.30
+     - 31.16
+   * - ff_cold
+     - 27.98
+     - 29.55
+   * - ff_hot
+     - 31.78
+     - 31.42
+   * - ff_cold at 1.62 V
+     - 26.16
+     - 28.81
+   * - ff_cold at 1.98 V
+     - 27.98
+     - 29.55
+
+**The multiplier's current followed the supply.** At ff_cold the unit
+current fell 4.8 % from 1.98 to 1.62 V, because XN2's V_DS moved from 0.61
+to 0.25 V while XN1, a diode, stayed put. With both branches cascoded it
+falls 1.6 %, and the code-8 gain moves 0.73 dB instead of 1.82 dB between
+the two supplies. What is left comes from the PMOS mirror, whose output
+device sees the supply while its diode does not. A PMOS cascode would need
+a bias of its own, and at ss_cold and 1.62 V the PMOS diode already leaves
+only 0.30 V on ``pgate``, so we stopped here.
+
+**The trim range sat low.** At 1.8 V and 27 C, code 15 reached only
+30.70 dB on ff's worst of 8 samples, against the 31 dB that the search
+needs above its 30.2 dB target. Raising the input cell's loads from 37 to
+41 kohm moved the range up by 0.85 dB, and its pole capacitors shrank from
+23.45 to 22.2 um squares to keep the pole at 3.4 MHz. The rows
+``trim_reach_low`` and ``trim_reach_high`` now measure at most 28.44 dB at
+code 0 and at least 31.54 dB at code 15.
 
 **A series-parallel diode drifted from the tails.** The first ``vbn`` diode
 was an array of tail units in series and parallel. Its current ratio to a

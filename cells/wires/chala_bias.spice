@@ -1,5 +1,5 @@
 * Chala bias wire loads, estimated, attached by the top cell
-.subckt chala_bias_wires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start vss
+.subckt chala_bias_wires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start unit_drain bank_drain vss
 Cvcmi vcmi vss 40f
 Cpgate pgate vss 30f
 Cngate ngate vss 40f
@@ -10,4 +10,6 @@ Cvbc vbc vss 15f
 Creplica replica_source vss 60f
 Ccmtail cm_tail vss 5f
 Cstart start vss 5f
+Cunit unit_drain vss 5f
+Cbank bank_drain vss 15f
 .ends chala_bias_wires
