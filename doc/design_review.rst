@@ -137,3 +137,52 @@ Second review
        at most 0.25 dB over the corners.
      - The project row ``stage_width_ratio`` (1.5 to 2.5, from the ``ac``
        bench's inner nets) and ``ac`` peaking.
+
+Review of the first landed circuit
+----------------------------------
+
+The landed netlists and benches were read, and the shortest bench that
+shows each finding was run, on the schematic unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``ac`` read ``@m.xdut.xstage1.xs1m3n...[gm]`` before its sweep.
+       With XS1M3N and XS1M3P renamed in a copy, as extraction renames
+       devices, both ``ac`` runs at tt stopped on an invalid vector, and
+       f_low, f_high, peaking and stage_width_ratio were not measured.
+     - breaks every ``ac`` row once a stage is extracted
+     - ``ac`` reads nets only. The gm/ID read-out moved to its own deck,
+       which ``make gmid`` runs at every corner with ``--schematic``. The
+       same renamed copy of the fixed design gives 4.44 MHz at tt.
+     - ``ac`` on both extracted stages, in every ``signoff run`` of
+       ``chala``.
+   * - L2
+     - Each cell file instantiated its own wire-load capacitors, so a
+       drawn stage could not match its own schematic in LVS.
+     - breaks LVS of a drawn stage
+     - Cell files hold devices only. The top cell and the ``loops`` bench
+       attach each estimate by the flattened names of the cell's inner
+       nets (``xstage1.s1_out1p``), and a drawn cell's line is dropped.
+       ``ac`` and ``loops`` gave the same figures to five digits before and
+       after the move.
+     - LVS in ``chala_stage1`` and ``chala_stage2``.
+   * - L3
+     - Trimmed at ff, 27 C and 1.8 V to the code nearest 30 dB, 30 samples
+       gave 26.28 to 26.92 dB at ff, -40 C and 1.62 V. Code 8 at ff_cold
+       gave 27.98 dB at 1.98 V and 26.16 dB at 1.62 V, because XN2's V_DS
+       followed the supply and the multiplier's current fell 4.8 %.
+     - risk to ``gain``
+     - Both multiplier branches are cascoded, and the unit runs at the
+       density where it tracks the cell pairs over temperature. Code 8 at
+       ff_cold now gives 29.55 dB at 1.98 V and 28.81 dB at 1.62 V. The
+       same 30-sample trim and move gives 28.24 to 28.73 dB.
+     - The crossings run (ff at -40 C and 1.62 V). A ``gain`` row at
+       ff_cold and 1.62 V waits for the trim bench (pending).
