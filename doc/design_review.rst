@@ -53,9 +53,10 @@ First review
      - breaks ``trimmed_gain``
      - K = 8 and bias-path devices of about 500 um2, for 1 % sigma or less.
      - ``make gain-sigma`` (30 samples at code 8 and tt, outside CI) gives
-       0.33 dB sigma on the schematic, above the 0.3 dB budget, so it is
-       listed as pending. The trim codes at ss and ff wait for the trim
-       bench.
+       0.327 dB sigma on the schematic, above the 0.3 dB budget, so it is
+       listed as pending. The rows ``trim_reach_low`` and
+       ``trim_reach_high`` hold the reach that the trim needs, and the trim
+       codes at ss and ff wait for the trim bench.
    * - R5
      - Tail V_DS differs from the diode's by up to 1.3 V over corners, so
        plain mirrors move the loop gain by about 15 %.
@@ -64,8 +65,8 @@ First review
        at 1.4.
      - ``loops`` prints each stage's loop gain beside its margins, held by
        the project rows ``stage1_loop_gain`` and ``stage2_loop_gain``
-       (1.2 to 1.8). Both miss at ss_cold and stage 1 at ff_hot (1.10 to
-       1.81), so they are pending; the margins hold at every corner.
+       (1.2 to 1.8). The first circuit missed them at ss_cold and ff_hot
+       (1.10 to 1.81). After the bias rework they run 1.27 to 1.63.
    * - R6
      - A stage 2 whose peak coincides with stage 1's adds the two, 2.9 dB
        at 1.5 times the width with the input pole left out.
