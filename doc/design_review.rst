@@ -43,9 +43,10 @@ First review
      - breaks ``gain``
      - Every gm device is sized at 24 S/A from a simulated gm/ID, and each
        load is R = 2 A0 / ((gm/ID) I).
-     - ``make gmid`` (gm/ID and gm*R of stage 1's last cell at tt and
-       code 8, from the ``ac`` bench): 24.0 S/A and 2.24 on the schematic.
-       ``ac`` gain at code 8 and tt is 30.0 dB.
+     - ``make gmid`` (gm/ID and gm*R of stage 1's last cell at code 8,
+       from its own deck on the schematic): 24.0 S/A and 2.22 at tt, and
+       gm*R from 2.14 to 2.29 over the corners. ``ac`` gain at code 8 and
+       tt is 30.6 dB.
    * - R4
      - A reference-current error shared by every tail moves the chain gain
        by 0.3 dB per 1 %, and 100 um2 bias devices give 0.97 dB sigma,
