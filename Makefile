@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff test bench gmid gain-sigma
+.PHONY: all signoff test bench gmid gain-sigma crossings
 
 all: test signoff
 
@@ -37,3 +37,24 @@ gmid:
 # its configuration lies outside signoff/, so CI does not run it
 gain-sigma:
 	signoff sim benches/gain_sigma.toml ac --corner tt --out build/gain-sigma
+
+# each block's shortest bench at the crossings, then doc/crossings.rst; its
+# configuration lies outside signoff/, so CI does not run it
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings/logs
+	@plan=$$(python3 benches/crossings.py plan) || exit 1; \
+	inputs="cells/*.spice cells/wires/*.spice benches/*.sp benches/*.spice benches/measure.py \
+	  benches/crossings.toml signoff/chala.toml signoff/chala.limits.toml"; \
+	before=$$(cat $$inputs | md5sum); \
+	commit=$$(git describe --always --dirty); \
+	start=$$(date +%s); \
+	echo "$$plan" | while read bench corner sweep; do \
+	  echo "crossings: $$bench at $$corner $$sweep"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $${sweep:+--at $$sweep} \
+	    -j 1 --samples 0 --out build/crossings/$$bench/$$corner \
+	    < /dev/null > build/crossings/logs/$$bench.$$corner.log 2>&1; \
+	done; \
+	elapsed=$$(( $$(date +%s) - start )); \
+	changed=$$([ "$$(cat $$inputs | md5sum)" = "$$before" ] || echo --changed); \
+	python3 benches/crossings.py write build/crossings/logs doc/crossings.rst \
+	  --wall-time $$elapsed --commit $$commit $$changed
