@@ -4,13 +4,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff test bench gmid gain-sigma crossings
+LAYOUTS := build/layout/chala_stage1.gds build/layout/chala_stage2.gds
+
+.PHONY: all signoff test bench gmid gain-sigma layout pictures crossings
 
 all: test signoff
 
 # every configuration, whole; a run passes here on SIGNOFF PASS or OPEN,
 # and only SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).log; \
@@ -20,6 +22,22 @@ signoff:
 
 test:
 	python3 -m unittest discover -s tests -v
+
+# both gain stages from one Magic script
+# Magic leaves with status 0 even when the script stops on an error, so the
+# log and the written files are checked as well.
+layout:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/chala_stages.tcl < /dev/null > build/layout/magic.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ] || grep -q '^Error' build/layout/magic.log; then \
+	    tail -n 20 build/layout/magic.log; exit 1; \
+	  fi
+	@for gds in $(LAYOUTS); do \
+	  test -s $$gds || { echo "layout: $$gds was not written" >&2; exit 1; }; \
+	done
+	@echo "layout: $(LAYOUTS)"
 
 # one bench at one corner while designing
 bench:
@@ -58,3 +76,7 @@ crossings:
 	changed=$$([ "$$(cat $$inputs | md5sum)" = "$$before" ] || echo --changed); \
 	python3 benches/crossings.py write build/crossings/logs doc/crossings.rst \
 	  --wall-time $$elapsed --commit $$commit $$changed
+
+# pictures of the drawn stages for the design notes (outside CI)
+pictures: layout
+	$${PYTHON_EXE:?needs the Python that has the klayout module} doc/plot_layout.py
