@@ -4,23 +4,23 @@
 * beta multiplier, K = 8
 XP1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PMOS unit, 1 uA, 240 um2 and low W/L for matching
 XP2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* The unit runs at 500 nA per square, five times the cell pairs' density.
+* The unit runs at 710 nA per square, seven times the cell pairs' density.
 * The pairs sit about 1 V above the substrate, and the body effect flattens
-* their gm/ID over temperature. The denser unit flattens by the same amount,
-* so that cell gm*R follows the unit's gm*R_b from -40 to 125 C.
-XN1 unit_drain ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for matching
-XN2A bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight copies of the unit
-XN2B bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2C bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2D bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2E bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2F bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2G bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2H bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* their gm/ID over temperature. The denser unit flattens by about the same
+* amount, so that cell gm*R follows the unit's gm*R_b from -40 to 125 C.
+XN1 unit_drain ngate vss vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 112 um2 for matching
+XN2A bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ eight copies of the unit
+XN2B bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XN2C bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XN2D bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XN2E bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XN2F bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XN2G bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XN2H bank_drain ngate degen vss sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XK1 ngate vbc unit_drain vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascodes, so that XN2's V_DS no longer follows the supply
 XK2 pgate vbc bank_drain vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRBA degen vss vss sky130_fd_pr__res_high_po_0p35 l=147.3 $ two 145 kohm strips make 73 kohm for 1 uA at tt, split for matching
-XRBB degen vss vss sky130_fd_pr__res_high_po_0p35 l=147.3
+XRBA degen vss vss sky130_fd_pr__res_high_po_0p35 l=150.3 $ two 148 kohm strips make 74 kohm for 1 uA at tt, split for matching
+XRBB degen vss vss sky130_fd_pr__res_high_po_0p35 l=150.3
 
 * reference diode for vbn
 * The diode is three tail units in parallel. A series-parallel array drifts
