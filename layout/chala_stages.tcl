@@ -155,13 +155,13 @@ proc transistor {name w l nf x y drain gate source} {
 # common-centroid pair D A B B A D, one finger a unit, sources shared
 # The right half mirrors the left, so its gate straps cross over to the other
 # side's input track.
-proc pair {name w x y gate_a gate_b drain_a drain_b source} {
+proc pair {name w l x y gate_a gate_b drain_a drain_b source} {
     global unit
     set gates [list vss $gate_a $gate_b $gate_b $gate_a vss]
     set drains [list vss $drain_a $drain_b $drain_b $drain_a vss]
     for {set k 0} {$k < 6} {incr k} {
         set unit_name ${name}_$k
-        nmos $unit_name $w 1 1 [expr {$x + ($k - 2.5) * $unit}] $y
+        nmos $unit_name $w $l 1 [expr {$x + ($k - 2.5) * ($unit + $l - 1)}] $y
         gate $unit_name [lindex $gates $k]
         if {$k == 0 || $k == 5} {
             diffusion $unit_name 0 vss
@@ -200,10 +200,12 @@ proc draw_stage {top p sizes} {
     foreach c {1 2 3 f} {
         if {$c eq "f"} {
             set mirror_span [expr {[nmos_width 4 $feedback_mirror_nf] * 2 + 1.5}]
+            set pair_span [expr {5 * ($unit + $feedback_length - 1) + $feedback_length + 0.83}]
         } else {
             set mirror_span [nmos_width 4 $mirror_nf]
+            set pair_span [expr {5 * $unit + 1.83}]
         }
-        set width [expr {max(5 * $unit + 1.83, $mirror_span)}]
+        set width [expr {max($pair_span, $mirror_span)}]
         set centre($c) [expr {$x + $width / 2.0}]
         set edge($c) [list $x [expr {$x + $width}]]
         set x [expr {$x + $width + 2.0}]
@@ -235,7 +237,7 @@ proc draw_stage {top p sizes} {
         lassign $edge($c) left right
         local_track ${p}_src$c src $left $right
         local_track ${p}_tail$c tail $left $right
-        pair X[string toupper $p]M$c $pair $centre($c) $y_pair $gate_a $gate_b $drain_a $drain_b ${p}_src$c
+        pair X[string toupper $p]M$c $pair 1 $centre($c) $y_pair $gate_a $gate_b $drain_a $drain_b ${p}_src$c
         transistor X[string toupper $p]K$c $cascode 1 $cascode_nf $centre($c) $y_cascode ${p}_src$c vbc ${p}_tail$c
         transistor X[string toupper $p]T$c $mirror 4 $mirror_nf $centre($c) $y_mirror ${p}_tail$c vbn vss_bottom
     }
@@ -245,7 +247,7 @@ proc draw_stage {top p sizes} {
     lassign $edge(f) left right
     local_track ${p}_srcf src $left $right
     local_track ${p}_tailf tail $left $right
-    pair X${P}F $feedback_pair $centre(f) $y_pair fbp fbn ${p}_out1p ${p}_out1n ${p}_srcf
+    pair X${P}F $feedback_pair $feedback_length $centre(f) $y_pair fbp fbn ${p}_out1p ${p}_out1n ${p}_srcf
     transistor X${P}KF $feedback_cascode 1 $feedback_cascode_nf $centre(f) $y_cascode ${p}_srcf vbc ${p}_tailf
     set offset [expr {([nmos_width 4 $feedback_mirror_nf] + 1.5) / 2.0}]
     transistor X${P}TFA $feedback_mirror 4 $feedback_mirror_nf [expr {$centre(f) - $offset}] $y_mirror ${p}_tailf vbn ${p}_stackf
@@ -366,20 +368,18 @@ proc draw_stage {top p sizes} {
     gds write $top.gds
 }
 
-# Tails and cascodes are two fingers of half the schematic's width. Fingers of
-# 8 um, like the bias cell's tail units, carry up to 3% less current than the
-# schematic's single wide device (at ss_cold) and took a quarter to a third of
-# a dB off each stage's gain there.
+# Tails and cascodes are fingers of the bias diode's own unit (W=8), so each
+# tail is an exact multiple of the diode at every corner.
 draw_stage chala_stage1 s1 {
-    pair 7 feedback_pair 1.35
-    cascode 12 cascode_nf 2 mirror 12 mirror_nf 2
+    pair 7 feedback_pair 1.87 feedback_length 2
+    cascode 8 cascode_nf 3 mirror 8 mirror_nf 3
     feedback_cascode 6.5 feedback_cascode_nf 1 feedback_mirror 6.5 feedback_mirror_nf 1
     load 60.4 capacitors {8.2 8.25 7.5}
 }
 
 draw_stage chala_stage2 s2 {
-    pair 9.35 feedback_pair 1.7
-    cascode 16 cascode_nf 2 mirror 16 mirror_nf 2
+    pair 9.35 feedback_pair 2.8 feedback_length 2
+    cascode 8 cascode_nf 4 mirror 8 mirror_nf 4
     feedback_cascode 9.7 feedback_cascode_nf 1 feedback_mirror 9.7 feedback_mirror_nf 1
     load 43.4 capacitors {6.25 6.35 3.65}
 }
