@@ -3,8 +3,6 @@ Chala loops: loop gain and margins of both gain stages and the offset loop
 .include cells/wires/chala.spice
 .include cells/wires/chala_bias.spice
 .include cells/wires/chala_input.spice
-.include cells/wires/chala_stage1.spice
-.include cells/wires/chala_stage2.spice
 .include cells/wires/chala_dcoc.spice
 
 Vdd vdd 0 {vdd}
@@ -22,8 +20,6 @@ Xdcoc vdd 0 dc_senp dc_senn in_outp in_outn vbn vbc chala_dcoc
 Xwires vbn vbc vcmi in_outp in_outn s1_outp s1_outn outp outn 0 chala_wires
 Xbias_wires vcmi xbias.pgate xbias.ngate xbias.degen vbn xbias.mirror_drain vbc xbias.replica_source xbias.cm_tail xbias.start xbias.unit_drain xbias.bank_drain 0 chala_bias_wires
 Xinput_wires inp inn xinput.gp xinput.gn in_outp in_outn xinput.tail vcmi vbn vbc trim3 trim2 trim1 trim0 0 chala_input_wires
-Xstage1_wires in_outp in_outn xstage1.s1_out1p xstage1.s1_out1n xstage1.s1_out2p xstage1.s1_out2n s1_outp s1_outn s1_fbp s1_fbn xstage1.s1_src1 xstage1.s1_src2 xstage1.s1_src3 xstage1.s1_srcf vbn vbc 0 chala_stage1_wires
-Xstage2_wires s1_outp s1_outn xstage2.s2_out1p xstage2.s2_out1n xstage2.s2_out2p xstage2.s2_out2n outp outn s2_fbp s2_fbn xstage2.s2_src1 xstage2.s2_src2 xstage2.s2_src3 xstage2.s2_srcf vbn vbc 0 chala_stage2_wires
 Xdcoc_wires dc_senp dc_senn xdcoc.fp xdcoc.fn in_outp in_outn xdcoc.tail vbn vbc 0 chala_dcoc_wires
 
 Cload_p outp 0 200f

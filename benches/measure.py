@@ -267,7 +267,8 @@ def margins(frequency, loop, reference):
 
     Phase is unwrapped from the reference upwards, starting in (-270, 90]
     degrees, so a loop that is positive at low frequency starts near -180
-    and shows a negative phase margin.
+    and shows a negative phase margin. The gain margin is None where the
+    phase never reaches -180 degrees inside the sweep.
     """
     start = next((k for k, f in enumerate(frequency) if f >= reference), None)
     if start is None:
@@ -301,8 +302,6 @@ def margins(frequency, loop, reference):
                 share = (phase[k - 1] + 180) / (phase[k - 1] - phase[k])
                 gain_margin = -(decibels[k - 1] + share * (decibels[k] - decibels[k - 1]))
                 break
-        if gain_margin is None:
-            raise MeasureError("the phase never reaches -180 degrees in the sweep")
     return loop[start].real, phase_margin, gain_margin
 
 
@@ -315,7 +314,14 @@ def loop_figures(folder):
         gain, phase_margin, gain_margin = margins(frequency, loop, reference)
         figures[f"{name}_loop_gain"] = gain
         figures[f"{name}_pm_deg"] = phase_margin
-        figures[f"{name}_gm_db"] = gain_margin
+
+        # A gain margin beyond the sweep is left out rather than made up, so
+        # a row that needs it finds no value and fails.
+        if gain_margin is None:
+            print(f"measure: {name}: the phase never reaches -180 degrees in the sweep, "
+                  "so no gain margin is given", file=sys.stderr)
+        else:
+            figures[f"{name}_gm_db"] = gain_margin
     return figures
 
 

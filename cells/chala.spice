@@ -2,8 +2,6 @@
 .include wires/chala.spice
 .include wires/chala_bias.spice
 .include wires/chala_input.spice
-.include wires/chala_stage1.spice
-.include wires/chala_stage2.spice
 .include wires/chala_dcoc.spice
 
 .subckt chala vdd vss inp inn outp outn trim3 trim2 trim1 trim0
@@ -22,11 +20,9 @@ Xdcoc vdd vss outp outn in_outp in_outn vbn vbc chala_dcoc
 * estimated wire loads
 * Cell files hold devices only, so that a drawn cell compares with its own
 * file. The estimates reach each cell's inner nets by their flattened names
-* (xstage1.s1_out1p), and a cell's line goes when its layout lands.
+* (xbias.pgate), and a cell's line goes when its layout lands.
 Xwires vbn vbc vcmi in_outp in_outn s1_outp s1_outn outp outn vss chala_wires
 Xbias_wires vcmi xbias.pgate xbias.ngate xbias.degen vbn xbias.mirror_drain vbc xbias.replica_source xbias.cm_tail xbias.start xbias.unit_drain xbias.bank_drain vss chala_bias_wires
 Xinput_wires inp inn xinput.gp xinput.gn in_outp in_outn xinput.tail vcmi vbn vbc trim3 trim2 trim1 trim0 vss chala_input_wires
-Xstage1_wires in_outp in_outn xstage1.s1_out1p xstage1.s1_out1n xstage1.s1_out2p xstage1.s1_out2n s1_outp s1_outn s1_outp s1_outn xstage1.s1_src1 xstage1.s1_src2 xstage1.s1_src3 xstage1.s1_srcf vbn vbc vss chala_stage1_wires
-Xstage2_wires s1_outp s1_outn xstage2.s2_out1p xstage2.s2_out1n xstage2.s2_out2p xstage2.s2_out2n outp outn outp outn xstage2.s2_src1 xstage2.s2_src2 xstage2.s2_src3 xstage2.s2_srcf vbn vbc vss chala_stage2_wires
 Xdcoc_wires outp outn xdcoc.fp xdcoc.fn in_outp in_outn xdcoc.tail vbn vbc vss chala_dcoc_wires
 .ends chala

@@ -245,6 +245,33 @@ class LoopTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.margins(*measure.read_loop(path), 300e3)
 
+    def test_two_poles_give_no_gain_margin(self):
+        path = os.path.join(self.folder.name, "two_poles.txt")
+        with open(path, "w") as handle:
+            for k in range(401):
+                f = 100e3 * 1e4 ** (k / 400)
+                loop = 3 / (1 + 1j * f / 2e6) ** 2
+                handle.write(f" {f:.10e} {loop.real:.10e} {loop.imag:.10e}\n")
+        gain, phase_margin, gain_margin = measure.margins(*measure.read_loop(path), 300e3)
+        crossing = math.sqrt(3 - 1)
+        self.assertAlmostEqual(phase_margin, 180 - 2 * math.degrees(math.atan(crossing)), delta=0.3)
+        self.assertIsNone(gain_margin)
+
+    def test_missing_gain_margin_leaves_only_that_figure_out(self):
+        three_pole_loop(self.folder.name, 1.4, 4e6, name="loop_stage1.txt")
+        three_pole_loop(self.folder.name, 1.4, 8e6, name="loop_stage2.txt")
+        with open(os.path.join(self.folder.name, "loop_offset.txt"), "w") as handle:
+            for k in range(401):
+                f = 10 * 1e7 ** (k / 400)
+                loop = 18 / (1 + 1j * f / 1.7e3)
+                handle.write(f" {f:.10e} {loop.real:.10e} {loop.imag:.10e}\n")
+        with redirect_stderr(io.StringIO()) as errors:
+            figures = measure.loop_figures(self.folder.name)
+        self.assertNotIn("dcoc_gm_db", figures)
+        self.assertIn("dcoc", errors.getvalue())
+        self.assertAlmostEqual(figures["dcoc_pm_deg"], 90 + math.degrees(math.atan(1 / math.sqrt(18 ** 2 - 1))), delta=0.5)
+        self.assertGreater(figures["stage1_gm_db"], 14)
+
     def test_every_loop_file_is_needed(self):
         three_pole_loop(self.folder.name, 1.4, 4e6, name="loop_stage1.txt")
         three_pole_loop(self.folder.name, 1.4, 8e6, name="loop_stage2.txt")
