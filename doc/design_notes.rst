@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each failure we met while building the first transistor-level circuit,
-with its cause and the fix. Figures are from schematic runs at tt unless a
-corner is named.
+Each failure we met while building the circuit and drawing its two gain
+stages, with its cause and the fix. Figures are from schematic runs at tt
+unless a corner is named or the stages are said to be extracted. A run
+named "extracted" simulated both gain stages from their Magic extraction and
+the other cells as schematics with estimated wire loads.
 
 Sizing
 ------
@@ -49,16 +51,25 @@ its loop gain.
 whole circuit the stage loop gains were 1.53 and 1.49 at tt, but fell to
 1.10 and 1.13 at ss_cold and rose to 1.81 and 1.75 at ff_hot. The loop gain
 goes as the cube of each cell's gm*R, and gm*R followed the multiplier only
-partly. The bias rework below fixed it, and the loop gains now run 1.29 to
-1.63 (stage 1) and 1.27 to 1.59 (stage 2) over the five corners.
+partly. The bias rework below fixed it on the schematic, and after the
+stages were drawn the loop gains run 1.29 to 1.64 (stage 1) and 1.35 to
+1.55 (stage 2) over the five corners with both stages extracted (``signoff
+run signoff/chala.toml``), and 1.29 to 1.68 over the seven crossings
+(``make crossings``).
 
 **The gain spread from mismatch is above its budget.** Over 30 samples at
 code 8 and tt the midband gain had a sigma of 0.33 dB (``make
-gain-sigma``), against 0.3 dB budgeted, and 0.327 dB after the bias rework. The same run gives 0.15 dB for
-stage 1 and 0.12 dB for stage 2 from the inner nets, so about 0.27 dB
-belongs to the input cell and the tail current it shares with the bias.
-That split is a subtraction, and the bias error is shared by all three, so
-it is only a guide. No fix has been made yet. The figure stands in
+gain-sigma``), against 0.3 dB budgeted, and 0.327 dB after the first bias
+rework. The same run gave 0.15 dB for stage 1 and 0.12 dB for stage 2 from
+the inner nets, so about 0.27 dB belongs to the input cell and the tail
+current it shares with the bias. That split is a subtraction, and the bias
+error is shared by all three, so it is only a guide. With the final bias
+and both stages extracted the sigma is 0.392 dB (0.166 and 0.141 dB for
+the stages), and 0.338 dB on the schematic of the same design. The two
+netlists draw their random devices in another order, and a sigma from 30
+samples has a standard error of about 13 %, so they agree. A multiplier
+unit of twice the area (W=20 L=11.43) gave 0.381 dB extracted, too little
+to pay for about 1050 um2 more, and was not kept. The figure stands in
 ``signoff/pending`` until the trim bench judges ``trimmed_gain``.
 
 Bias and start-up
@@ -81,12 +92,18 @@ were tried, each over the five corners with ``loops`` and ``make gmid``:
 #. A sweep of the unit's density at L=4 to 12 showed the least gm*R spread
    near 500 nA per square (7 % against 16 % before). The body effect
    flattens the pairs' gm/ID over temperature, and a denser unit flattens
-   its own by the same amount. The unit is now W=20 L=8 (160 um2) with both
+   its own by the same amount. The unit became W=20 L=8 (160 um2) with both
    branches cascoded from ``vbc``, and R_b went from 66 to 73 kohm to hold
-   1 uA at tt. The loop gains run 1.27 to 1.63 and the gain sigma is
-   0.327 dB.
+   1 uA at tt. The loop gains ran 1.27 to 1.63 on the schematic and the
+   gain sigma was 0.327 dB.
 
-The code-8 midband gain before and after, from ``ac`` on the schematic:
+The drawn stages then lowered the cold loop gains below 1.2 again (see
+"Drawn stages" below), and the unit moved to 710 nA per square (W=14 L=8)
+with R_b at 74 kohm.
+
+The code-8 midband gain before the rework, after it on the schematic, and
+with the final design and both stages extracted, from ``ac`` with
+``--at trim_code=8 --samples 0``:
 
 .. list-table::
    :header-rows: 1
@@ -94,44 +111,70 @@ The code-8 midband gain before and after, from ``ac`` on the schematic:
    * - Corner
      - Before (dB)
      - After (dB)
+     - Final, extracted (dB)
    * - tt
      - 30.00
      - 30.63
+     - 30.72
    * - ss_cold
      - 27.29
      - 29.67
+     - 28.91
    * - ss_hot
      - 31.30
      - 31.16
+     - 31.18
    * - ff_cold
      - 27.98
      - 29.55
+     - 29.63
    * - ff_hot
      - 31.78
      - 31.42
+     - 32.19
    * - ff_cold at 1.62 V
      - 26.16
      - 28.81
+     - 28.93
    * - ff_cold at 1.98 V
      - 27.98
      - 29.55
+     - 29.63
+
+The final design spreads wider over temperature than the first rework: the
+schematic of the final design gives 28.88 dB at ss_cold and 32.15 dB at
+ff_hot, so the extraction itself moves the code-8 gain by under 0.05 dB,
+and the spread comes from the changes made for the loop gain. The stage
+gain rows miss their 27 C window at ss_cold for the same reason (listed in
+``signoff/pending``).
 
 **The multiplier's current followed the supply.** At ff_cold the unit
 current fell 4.8 % from 1.98 to 1.62 V, because XN2's V_DS moved from 0.61
 to 0.25 V while XN1, a diode, stayed put. With both branches cascoded it
 falls 1.6 %, and the code-8 gain moves 0.73 dB instead of 1.82 dB between
 the two supplies. What is left comes from the PMOS mirror, whose output
-device sees the supply while its diode does not. A PMOS cascode would need
-a bias of its own, and at ss_cold and 1.62 V the PMOS diode already leaves
-only 0.30 V on ``pgate``, so we stopped here.
+device sees the supply while its diode does not. At ss_cold and 1.62 V the
+PMOS diode leaves only 0.30 V on ``pgate``, so a PMOS cascode has little
+room. Self-cascoded PMOS mirrors, with their upper devices gated from
+``pgate``, were tried after the stages were drawn: the unit current then
+moved 0.1 % between the supplies, but the stage 1 loop gain at ss_cold fell
+to 1.09, and they were not kept. With the final design and both stages
+extracted, the code-8 gain at ff_cold moves 0.70 dB between 1.62 and
+1.98 V. Trimming each of 30 mismatch samples at ff, 27 C and 1.8 V to the
+code nearest 30 dB (29.80 to 30.18 dB) and running the same sample and code
+at ff, -40 C and 1.62 V gives 27.80 to 28.26 dB, 1.8 dB above the 26 dB
+floor (``ac`` at all 16 codes at ff_cold, both stages extracted). Before
+the multiplier was cascoded the same study gave 26.28 to 26.92 dB.
 
 **The trim range sat low.** At 1.8 V and 27 C, code 15 reached only
 30.70 dB on ff's worst of 8 samples, against the 31 dB that the search
 needs above its 30.2 dB target. Raising the input cell's loads from 37 to
 41 kohm moved the range up by 0.85 dB, and its pole capacitors shrank from
-23.45 to 22.2 um squares to keep the pole at 3.4 MHz. The rows
-``trim_reach_low`` and ``trim_reach_high`` now measure at most 28.44 dB at
-code 0 and at least 31.54 dB at code 15.
+23.45 to 22.2 um squares to keep the pole at 3.4 MHz. After the stages
+were drawn and the bias changed, the loads went to 42 kohm and the capacitors to 21.75 um
+squares. With both stages extracted, the rows ``trim_reach_low`` and
+``trim_reach_high`` measure at most 28.20 dB at code 0 and at least
+31.76 dB at code 15 (``signoff run signoff/chala.toml``).
 
 **A series-parallel diode drifted from the tails.** The first ``vbn`` diode
 was an array of tail units in series and parallel. Its current ratio to a
@@ -149,8 +192,68 @@ state but strong enough to stop the kick once the mirror runs. Start-up now
 takes 5.3 to 9.4 us over the corners, and the start node rests below
 18 mV, so the kick is off in operation.
 
+Drawn stages
+------------
+
+Both gain stages are drawn by ``layout/chala_stages.tcl`` (``make
+layout``). Each stage's own configuration runs DRC, LVS and its stage bench
+on the extraction, and the ``chala`` configuration runs every row with both
+stages extracted.
+
+**The stage netlists did not list the devices that were drawn.** The
+layout draws each pair side as two units of a common-centroid array, each
+tail and cascode as W=8 fingers and each feedback pair as two units a
+side, while the schematics had one device for each. Every device is now
+written as drawn, so that LVS compares them one for one and a schematic
+run carries the same units as the extraction.
+
+**The drawn stages lowered the cold loop gain.** With both stages
+extracted the loop gain at ss_cold fell about 8 % below the schematic's,
+under the 1.2 floor. Three changes were tried, over the five corners with
+``loops``:
+
+#. The multiplier unit at 714, 1000 and 1250 nA per square: the ratio of
+   the highest to the lowest loop gain over the corners was 1.44, 1.46 and
+   1.58, too wide for the 1.2 to 1.8 window.
+#. Self-cascoded PMOS mirrors in the bias (see the supply note above): the
+   ss_cold loop gain of stage 1 fell to 1.09. Not kept.
+#. The feedback pair at L=1 moved its gm/ID 18 % more than the cells'
+   between ss_cold and ff_hot. At L=2 and the cells' current density it
+   follows them, and the ratio fell to 1.30. With the unit at 710 nA per
+   square and R_b at 74 kohm to centre it, the loop gains run 1.29 to 1.64
+   (stage 1) and 1.35 to 1.55 (stage 2) with both stages extracted. This is
+   the design kept.
+
+**Wiring lowered the band edges by about a tenth.** Extraction finds
+317 fF of wiring in stage 1 and 326 fF in stage 2. At tt and code 8 the
+chain's upper edge went from 4.65 MHz on the bare schematic to 4.21 MHz
+extracted, stage 1's from 5.61 to 4.94 MHz and stage 2's from 11.33 to
+9.76 MHz. At ss_hot the chain's edge is 3.25 MHz (3.56 MHz on the
+schematic), just above the 3.2 MHz budget of the architecture and well
+above the specification's 2 MHz. Between the two outputs of a cell the
+extraction finds 17 to 24 fF, beside the split MIM capacitors, and part of
+it may be the capacitors' own fringe counted a second time next to the
+kit's model. That has not been resolved; it errs
+towards a lower edge.
+
+**A fault in a drawn stage's netlist no longer reached a chala row.** The
+first circuit fault swapped stage 1's feedback drains in its netlist and
+was aimed at ``stage1_phase_margin``. Once stage 1 has its layout, the
+``chala`` configuration simulates the extraction, and a patch to the
+schematic changes nothing there. The fault now runs in stage 1's own
+configuration, where LVS catches it against the drawn stage, and the
+``chala`` configuration plants a fault in the bias, which is still a
+schematic: a start-up clear device drawn at cascode size, which holds the
+kick off from a slow ramp at ss_cold (147.6 us, against the 50 us limit).
+
 Benches and measurements
 ------------------------
+
+**A loop with no -180 degree crossing voided the loop bench.**
+``measure.py`` raised when a loop's phase never reached -180 degrees inside
+the sweep, and the whole ``loops`` run, with the other loops' figures, was
+void. It now leaves that gain margin out and says so, so only a row that
+needs it fails.
 
 **The duty measurement lost the first pulse of the second burst.** Its own
 test found 15 pulses instead of 16. The trailing pulse of the first burst

@@ -44,9 +44,10 @@ First review
      - Every gm device is sized at 24 S/A from a simulated gm/ID, and each
        load is R = 2 A0 / ((gm/ID) I).
      - ``make gmid`` (gm/ID and gm*R of stage 1's last cell at code 8,
-       from its own deck on the schematic): 24.0 S/A and 2.22 at tt, and
-       gm*R from 2.14 to 2.29 over the corners. ``ac`` gain at code 8 and
-       tt is 30.6 dB.
+       from its own deck on the schematic of the final design): 24.0 S/A
+       and 2.21 at tt, and gm*R from 2.10 (ss_cold) to 2.31 (ff_hot).
+       ``ac`` gain at code 8 and tt is 30.7 dB with both stages
+       extracted.
    * - R4
      - A reference-current error shared by every tail moves the chain gain
        by 0.3 dB per 1 %, and 100 um2 bias devices give 0.97 dB sigma,
@@ -54,8 +55,8 @@ First review
      - breaks ``trimmed_gain``
      - K = 8 and bias-path devices of about 500 um2, for 1 % sigma or less.
      - ``make gain-sigma`` (30 samples at code 8 and tt, outside CI) gives
-       0.327 dB sigma on the schematic, above the 0.3 dB budget, so it is
-       listed as pending. The rows ``trim_reach_low`` and
+       0.392 dB sigma with both stages extracted and 0.338 dB on the
+       schematic, above the 0.3 dB budget, so it is listed as pending. The rows ``trim_reach_low`` and
        ``trim_reach_high`` hold the reach that the trim needs, and the trim
        codes at ss and ff wait for the trim bench.
    * - R5
@@ -67,7 +68,9 @@ First review
      - ``loops`` prints each stage's loop gain beside its margins, held by
        the project rows ``stage1_loop_gain`` and ``stage2_loop_gain``
        (1.2 to 1.8). The first circuit missed them at ss_cold and ff_hot
-       (1.10 to 1.81). After the bias rework they run 1.27 to 1.63.
+       (1.10 to 1.81). With the final bias and both stages extracted they
+       run 1.29 to 1.64 over the corners and 1.29 to 1.68 over the
+       crossings.
    * - R6
      - A stage 2 whose peak coincides with stage 1's adds the two, 2.9 dB
        at 1.5 times the width with the input pole left out.
@@ -114,7 +117,11 @@ Second review
        gets its layout, so every row of ``chala`` runs on the whole circuit
        with the extracted stage in place, and the stage gets a
        configuration of kind analog with DRC, LVS and a row of its own.
-     - Waits for the layout (pending, under the drawn stages).
+     - Done for both stages. Every ``chala`` row runs with both stages
+       extracted, and ``chala_stage1`` and ``chala_stage2`` run DRC (no
+       errors), LVS (match) and each stage's gain and upper edge on its
+       extraction. The stage gain rows miss their window at ss_cold and
+       are listed as pending.
    * - 2
      - A tester that holds ``cmp_valid`` high for several clocks has one
        stale comparison decide several bits. A nominal part then ends at
@@ -163,7 +170,9 @@ shows each finding was run, on the schematic unless stated.
      - breaks every ``ac`` row once a stage is extracted
      - ``ac`` reads nets only. The gm/ID read-out moved to its own deck,
        which ``make gmid`` runs at every corner with ``--schematic``. The
-       same renamed copy of the fixed design gives 4.44 MHz at tt.
+       same renamed copy of the fixed design gave 4.44 MHz at tt. With both
+       stages extracted, ``ac`` measures every row at every corner
+       (4.20 MHz at tt, 3.25 MHz at ss_hot).
      - ``ac`` on both extracted stages, in every ``signoff run`` of
        ``chala``.
    * - L2
@@ -174,7 +183,7 @@ shows each finding was run, on the schematic unless stated.
        attach each estimate by the flattened names of the cell's inner
        nets (``xstage1.s1_out1p``), and a drawn cell's line is dropped.
        ``ac`` and ``loops`` gave the same figures to five digits before and
-       after the move.
+       after the move. Both drawn stages now match their cell files in LVS.
      - LVS in ``chala_stage1`` and ``chala_stage2``.
    * - L3
      - Trimmed at ff, 27 C and 1.8 V to the code nearest 30 dB, 30 samples
@@ -182,9 +191,14 @@ shows each finding was run, on the schematic unless stated.
        gave 27.98 dB at 1.98 V and 26.16 dB at 1.62 V, because XN2's V_DS
        followed the supply and the multiplier's current fell 4.8 %.
      - risk to ``gain``
-     - Both multiplier branches are cascoded, and the unit runs at the
-       density where it tracks the cell pairs over temperature. Code 8 at
-       ff_cold now gives 29.55 dB at 1.98 V and 28.81 dB at 1.62 V. The
-       same 30-sample trim and move gives 28.24 to 28.73 dB.
+     - Both multiplier branches are cascoded, and the unit's density is
+       chosen so that the cells' gm*R follows the multiplier over
+       temperature (710 nA per square in the final design). With the final
+       design and both stages extracted, code 8 at ff_cold gives 29.63 dB
+       at 1.98 V and 28.93 dB at 1.62 V. The same trim and move, from
+       ``ac`` on 30 mismatch samples at all 16 codes at ff_cold (27 C and
+       1.8 V, then -40 C and 1.62 V), gives 27.80 to 28.26 dB after codes
+       chosen at 29.80 to 30.18 dB (28.24 to 28.73 dB on the schematic
+       before the stages were drawn).
      - The crossings run (ff at -40 C and 1.62 V). A ``gain`` row at
        ff_cold and 1.62 V waits for the trim bench (pending).
