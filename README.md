@@ -73,7 +73,7 @@ signoff/chala_stage1.toml` and `chala_stage2.toml`, 2026-12-22):
 The trimmed gain, the model's upper band edge, the trim logic's bench and
 its flow are not built yet. They stand with the stage gain rows' misses at
 ss_cold, the gain spread and code 0's miss at two crossings in
-`signoff/pending`, which CI prints. `doc/crossings.rst` holds the blocks'
+`signoff/pending`, which CI prints. The crossings record in `doc/` holds the blocks'
 shortest benches at seven crossings of process, passives, supply and
 temperature (`make crossings`, outside CI).
 
@@ -132,7 +132,7 @@ CORNER=ss_cold`. Outside CI, `make gmid` prints gm/ID of the bias unit and
 every cell pair and gm*R of stage 1's last cell at every corner on the
 schematic, `make gain-sigma` the midband gain's spread over 30 mismatch
 samples at code 8, `make crossings` each block's shortest bench at the
-crossings into `doc/crossings.rst`, and `make pictures` the layout
+crossings into the crossings record, and `make pictures` the layout
 pictures.
 
 Each configuration plants its own fault as a patch to a copy: `chala` a
