@@ -78,6 +78,12 @@ def limit_text(row):
 
 # logs
 
+# signoff's own verdict on a row, as `signoff sim` prints it:
+# "row f_high, met on the schematic: 3.28922 MHz (at least 2) at slow_cold trim_code=0.0; 2 values ..."
+VERDICT = re.compile(r"^row (\w+), ([^:]*): (.*)$")
+VALUE = re.compile(r"^(\S+)(?: (\S+))? \((.*?)\) at (.*?)(?:; .*)?$")
+
+
 def parse_figures(text):
     """Figures of one run line, or None when the line holds anything else."""
     figures = {}
@@ -108,9 +114,37 @@ def parse_log(text, bench, corner):
     return runs
 
 
+def parse_verdicts(text):
+    """signoff's verdict on each row it judged, keyed by row name."""
+    verdicts = {}
+    for line in text.splitlines():
+        match = VERDICT.match(line.strip())
+        if not match:
+            continue
+        status, rest = match.group(2), match.group(3)
+        word = status.split()[0] if status else ""
+        value = VALUE.match(rest)
+        if word not in ("met", "missed") or value is None:
+            verdicts[match.group(1)] = {"status": None, "text": f"{status}: {rest}"}
+            continue
+        verdicts[match.group(1)] = {
+            "status": word,
+            "value": value.group(1) + (f" {value.group(2)}" if value.group(2) else ""),
+            "limit": value.group(3),
+            "where": value.group(4),
+        }
+    return verdicts
+
+
 def judge(bench, corner, text, rows):
-    """Table lines and failures of one bench at one crossing."""
+    """Table lines and failures of one bench at one crossing.
+
+    Every row is signoff's own verdict from the run's log. Only the stand-in
+    for the trimmed gain, whose figure no bench prints yet, is held here to
+    its row's limits at each trim code.
+    """
     runs = parse_log(text, bench, corner) if text is not None else {}
+    verdicts = parse_verdicts(text) if text is not None else {}
     lines = []
     failures = []
     for code in BENCHES[bench]:
@@ -125,24 +159,43 @@ def judge(bench, corner, text, rows):
             else:
                 reason = run
             failures.append(f"{bench} at {where}: {reason}")
-            run = {}
-        for row in rows:
-            value = run.get(row["figure"])
-            if value is None:
-                result = "no figure"
-                if run:
-                    failures.append(f"{bench} at {where}: no {row['figure']} printed")
-            else:
-                held = (row["min"] is None or value >= row["min"]) and \
-                    (row["max"] is None or value <= row["max"])
-                result = "met" if held else "missed"
-                if not held and not row["stretch"]:
-                    untrimmed = ", untrimmed" if row.get("stand_in") else ""
-                    failures.append(f"{bench} at {where}: {row['figure']} = {value:g}, "
-                                    f"limit {limit_text(row)} (row {row['row']}{untrimmed})")
-            lines.append({"corner": corner, "code": code, "figure": row["figure"],
-                          "value": "none" if value is None else f"{value:g}",
-                          "limit": limit_text(row), "result": result})
+
+    for row in rows:
+        if row.get("stand_in"):
+            for code in BENCHES[bench]:
+                run = runs.get(None if code is None else float(code))
+                value = run.get(row["figure"]) if isinstance(run, dict) else None
+                at = corner if code is None else f"{corner} trim_code={code}"
+                if value is None:
+                    result = "no figure"
+                    if isinstance(run, dict):
+                        failures.append(f"{bench} at {at}: no {row['figure']} printed")
+                else:
+                    held = (row["min"] is None or value >= row["min"]) and \
+                        (row["max"] is None or value <= row["max"])
+                    result = "met" if held else "missed"
+                    if not held:
+                        failures.append(f"{bench} at {at}: {row['figure']} = {value:g}, "
+                                        f"limit {limit_text(row)} (row {row['row']}, untrimmed)")
+                lines.append({"corner": corner, "row": f"{row['row']} ({row['figure']}, untrimmed)",
+                              "value": "none" if value is None else f"{value:g} {row['unit']}".strip(),
+                              "where": at, "limit": limit_text(row), "result": result})
+            continue
+
+        verdict = verdicts.get(row["row"])
+        if verdict is None or verdict["status"] is None:
+            reason = "no verdict from signoff" if verdict is None else verdict["text"]
+            if text is not None:
+                failures.append(f"{bench} at {corner}: row {row['row']}: {reason}")
+            lines.append({"corner": corner, "row": row["row"], "value": "none", "where": "",
+                          "limit": limit_text(row), "result": "no verdict"})
+            continue
+        result = verdict["status"] + (", stretch" if row["stretch"] else "")
+        if verdict["status"] == "missed" and not row["stretch"]:
+            failures.append(f"{bench} at {corner}: row {row['row']} missed, "
+                            f"{verdict['value']} ({verdict['limit']}) at {verdict['where']}")
+        lines.append({"corner": corner, "row": row["row"], "value": verdict["value"],
+                      "where": verdict["where"], "limit": verdict["limit"], "result": result})
     return lines, failures
 
 
@@ -197,13 +250,15 @@ def record(corners, rows, logs, wall_time, commit="unknown", changed=False, else
         "Benches",
         "-------",
         "",
-        "Each block is judged by the shortest bench that prints its rows, with the limits of",
-        "the specification's rows and our own (stage1_loop_gain, stage2_loop_gain and",
-        "stage_width_ratio). ac's gain_db at codes 0 and 15 is held to the gain row,",
-        "because the trim bench is not built and the trimmed gain lies between the two. A",
-        "pass there covers every code, and a miss means that only some codes hold. Stretch",
-        "rows are shown but gate nothing. The offset bench (30 mismatch samples) and the",
-        "noise bench (a stretch row) are not run at the crossings.",
+        "Each block is judged by the shortest bench that prints its rows, the",
+        "specification's and our own (stage1_loop_gain, stage2_loop_gain and",
+        "stage_width_ratio). Each row's result is signoff's own verdict, as ``signoff sim``",
+        "prints it, with the worst value over the run's trim codes. The gain row's figure",
+        "comes from the trim bench, which is not built, so ac's gain_db at codes 0 and 15",
+        "stands in for it and is held to the gain row's limits here: the trimmed gain lies",
+        "between the two, so a pass there covers every code, and a miss means that only",
+        "some codes hold. Stretch rows are shown but gate nothing. The offset bench (30",
+        "mismatch samples) and the noise bench (a stretch row) are not run at the crossings.",
         "",
     ]
     if elsewhere:
@@ -235,22 +290,18 @@ def record(corners, rows, logs, wall_time, commit="unknown", changed=False, else
             lines, missed = judge(bench, corner["name"], logs.get((bench, corner["name"])), rows[bench])
             failures += missed
             for line in lines:
-                cells = [line["corner"], line["figure"], line["value"], line["limit"], line["result"]]
-                if BENCHES[bench] != [None]:
-                    cells.insert(1, line["code"])
-                body.append(cells)
-        header = ["Crossing", "Figure", "Value", "Limit", "Result"]
-        if BENCHES[bench] != [None]:
-            header.insert(1, "Code")
+                body.append([line["corner"], line["row"], line["value"], line["where"],
+                             line["limit"], line["result"]])
+        header = ["Crossing", "Row", "Worst value", "Where", "Limit", "Result"]
         title = f"{bench} ({BLOCKS[bench]})"
         out += [title, "~" * len(title), ""] + table(header, body) + [""]
 
     out += ["Failures", "--------", ""]
     if failures:
-        out += [f"{len(failures)} failures, each a missed row or a run that printed no figure:", ""]
+        out += [f"{len(failures)} failures, each a missed row, a row with no verdict or a run that printed no figure:", ""]
         out += [f"- {failure}" for failure in failures]
     else:
-        out += ["Every run printed its figures, and every figure met its row."]
+        out += ["Every run printed its figures, and every row was met."]
     runs = len(corners) * sum(len(codes) for codes in BENCHES.values())
     out += ["", f"The runs were made on commit {commit} (``git describe --always --dirty``).",
             f"``make crossings`` took {wall_time} s of wall time for {runs} runs, one simulation",

@@ -13,12 +13,14 @@ loops fast_hot_low_vdd: stage1_loop_gain=1.6335, stage1_pm_deg=90.483, stage1_gm
 stage2_loop_gain=1.5471, stage2_pm_deg=96.747, stage2_gm_db=13.102, dcoc_loop_gain=18.412, \
 dcoc_pm_deg=91.53, dcoc_gm_db=34.48
 row stage1_phase_margin, met on the schematic: 90.4832 deg (at least 45) at fast_hot_low_vdd
+row stage1_loop_gain, met on the schematic: 1.6335 (at least 1.2, at most 1.8) at fast_hot_low_vdd
 Not a sign-off. Schematic of chala_bias, chala_input; runs in build/crossings/loops/fast_hot_low_vdd/spec
 """
 
 AC_LOG = """\
 ac slow_cold trim_code=0.0: gain_db=26.1, fl_khz=25.8, fh_mhz=3.18, peaking_db=0.01
 ac slow_cold trim_code=15.0: gain_db=31.0, fl_khz=25.6, fh_mhz=3.2, peaking_db=0.02
+row f_high, met on the schematic: 3.18 MHz (at least 2) at slow_cold trim_code=0.0; 2 values from 3.18 to 3.2
 """
 
 LOOP_GAIN = {"row": "stage1_loop_gain", "figure": "stage1_loop_gain", "min": 1.2, "max": 1.8,
@@ -26,6 +28,8 @@ LOOP_GAIN = {"row": "stage1_loop_gain", "figure": "stage1_loop_gain", "min": 1.2
 PHASE_MARGIN = {"row": "stage1_phase_margin", "figure": "stage1_pm_deg", "min": 45, "max": None,
                 "unit": "deg", "stretch": False}
 F_HIGH = {"row": "f_high", "figure": "fh_mhz", "min": 2, "max": None, "unit": "MHz", "stretch": False}
+GAIN = {"row": "gain", "figure": "gain_db", "min": 26, "max": 34, "unit": "dB", "stretch": False,
+        "stand_in": True}
 
 
 class Parse(unittest.TestCase):
@@ -46,38 +50,45 @@ class Parse(unittest.TestCase):
     def test_other_corner_is_not_taken(self):
         self.assertEqual(crossings.parse_log(LOOPS_LOG, "loops", "fast_cold_low_vdd"), {})
 
+    def test_verdict_lines_are_read(self):
+        verdicts = crossings.parse_verdicts(AC_LOG)
+        self.assertEqual(verdicts["f_high"]["status"], "met")
+        self.assertEqual(verdicts["f_high"]["value"], "3.18 MHz")
+        self.assertEqual(verdicts["f_high"]["limit"], "at least 2")
+        self.assertEqual(verdicts["f_high"]["where"], "slow_cold trim_code=0.0")
+        verdicts = crossings.parse_verdicts(LOOPS_LOG)
+        self.assertEqual(verdicts["stage1_loop_gain"]["value"], "1.6335")
+
 
 class Judge(unittest.TestCase):
 
-    def test_figures_inside_their_limits_are_met(self):
+    def test_rows_met_by_signoff_are_met(self):
         lines, failures = crossings.judge("loops", "fast_hot_low_vdd", LOOPS_LOG, [LOOP_GAIN, PHASE_MARGIN])
         self.assertEqual([line["result"] for line in lines], ["met", "met"])
         self.assertEqual(failures, [])
 
-    def test_figure_below_its_limit_is_missed(self):
-        log = LOOPS_LOG.replace("stage1_loop_gain=1.6335", "stage1_loop_gain=1.0989")
+    def test_row_missed_by_signoff_is_a_failure(self):
+        log = LOOPS_LOG.replace("row stage1_loop_gain, met on the schematic: 1.6335",
+                                "row stage1_loop_gain, missed on the schematic: 1.0989")
         lines, failures = crossings.judge("loops", "fast_hot_low_vdd", log, [LOOP_GAIN, PHASE_MARGIN])
         self.assertEqual([line["result"] for line in lines], ["missed", "met"])
         self.assertEqual(len(failures), 1)
-        self.assertIn("stage1_loop_gain = 1.0989", failures[0])
-
-    def test_figure_above_its_limit_is_missed(self):
-        log = LOOPS_LOG.replace("stage1_loop_gain=1.6335", "stage1_loop_gain=1.81")
-        lines, failures = crossings.judge("loops", "fast_hot_low_vdd", log, [LOOP_GAIN])
-        self.assertEqual(lines[0]["result"], "missed")
-        self.assertEqual(len(failures), 1)
+        self.assertIn("stage1_loop_gain missed, 1.0989", failures[0])
 
     def test_missed_stretch_is_shown_but_not_a_failure(self):
-        stretch = dict(PHASE_MARGIN, min=95, stretch=True)
-        lines, failures = crossings.judge("loops", "fast_hot_low_vdd", LOOPS_LOG, [stretch])
-        self.assertEqual(lines[0]["result"], "missed")
+        stretch = dict(PHASE_MARGIN, stretch=True)
+        log = LOOPS_LOG.replace("row stage1_phase_margin, met", "row stage1_phase_margin, missed")
+        lines, failures = crossings.judge("loops", "fast_hot_low_vdd", log, [stretch])
+        self.assertEqual(lines[0]["result"], "missed, stretch")
         self.assertEqual(failures, [])
 
-    def test_each_trim_code_is_judged(self):
-        log = AC_LOG.replace("fh_mhz=3.2,", "fh_mhz=1.9,")
-        lines, failures = crossings.judge("ac", "slow_cold", log, [F_HIGH])
-        self.assertEqual([(line["code"], line["result"]) for line in lines], [(0, "met"), (15, "missed")])
+    def test_stand_in_is_held_at_each_trim_code(self):
+        log = AC_LOG.replace("gain_db=26.1,", "gain_db=25.9,")
+        lines, failures = crossings.judge("ac", "slow_cold", log, [GAIN])
+        self.assertEqual([line["result"] for line in lines], ["missed", "met"])
         self.assertEqual(len(failures), 1)
+        self.assertIn("gain_db = 25.9", failures[0])
+        self.assertIn("untrimmed", failures[0])
 
 
 class Broken(unittest.TestCase):
@@ -85,7 +96,7 @@ class Broken(unittest.TestCase):
     def assertFails(self, log, bench="loops", corner="fast_hot_low_vdd", rows=(LOOP_GAIN,)):
         lines, failures = crossings.judge(bench, corner, log, list(rows))
         self.assertTrue(failures)
-        self.assertTrue(all(line["result"] == "no figure" for line in lines))
+        self.assertTrue(all(line["result"] in ("no verdict", "no figure") for line in lines))
         return failures
 
     def test_missing_log_fails(self):
@@ -109,14 +120,27 @@ class Broken(unittest.TestCase):
         self.assertFails("loops fast_hot_low_vdd: stage1_loop_gain=1.6x, stage1_pm_deg=90\n")
         self.assertFails("loops fast_hot_low_vdd: stage1_loop_gain=nan, stage1_pm_deg=90\n")
 
-    def test_figure_left_out_fails(self):
+    def test_row_without_verdict_fails(self):
         log = "loops fast_hot_low_vdd: stage1_pm_deg=90.483\n"
         failures = self.assertFails(log)
-        self.assertIn("no stage1_loop_gain printed", failures[0])
+        self.assertIn("no verdict from signoff", failures[0])
+
+    def test_unread_verdict_fails(self):
+        log = LOOPS_LOG.replace("row stage1_loop_gain, met on the schematic: 1.6335",
+                                "row stage1_loop_gain, not measured: 1.6335")
+        failures = self.assertFails(log)
+        self.assertIn("not measured", failures[0])
 
     def test_one_code_missing_fails(self):
-        log = AC_LOG.splitlines()[0] + "\n"
+        log = AC_LOG.splitlines()[0] + "\n" + AC_LOG.splitlines()[2] + "\n"
         lines, failures = crossings.judge("ac", "slow_cold", log, [F_HIGH])
+        self.assertEqual([line["result"] for line in lines], ["met"])
+        self.assertEqual(len(failures), 1)
+        self.assertIn("code 15", failures[0])
+
+    def test_stand_in_without_its_figure_fails(self):
+        log = AC_LOG.replace("gain_db=31.0, ", "")
+        lines, failures = crossings.judge("ac", "slow_cold", log, [GAIN])
         self.assertEqual([line["result"] for line in lines], ["met", "no figure"])
         self.assertEqual(len(failures), 1)
 
