@@ -1,31 +1,23 @@
 Chala stages: closed-loop gain and upper band edge of each gain stage in the chain
-.include benches/drive.spice
+* A stage's configuration lists that stage alone, so the other cells come
+* from their schematics here. The top cell wires them with its estimated wire
+* loads, as in the whole circuit, so each stage sees its real driver, its
+* load's gates and the wiring between cells. Both stages' figures are
+* printed, and each stage's configuration judges its own, with that stage
+* extracted.
 .include cells/chala_bias.spice
 .include cells/chala_input.spice
 .include cells/chala_stage1.spice
 .include cells/chala_stage2.spice
 .include cells/chala_dcoc.spice
+.include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
 Vsource_p src_p 0 dc 0 ac 0.5
 Vsource_n src_n 0 dc 0 ac -0.5
 
-* The stages sit between their real neighbours, wired as in the top cell, so
-* each sees its driver's output resistance and DC level and its load's gates.
-* Both stages' figures are printed, and each stage's configuration judges its
-* own, with that stage extracted and the rest schematic.
-Xbias vdd 0 vbn vbc vcmi chala_bias
-Xinput vdd 0 inp inn in_outp in_outn vbn vbc vcmi trim3 trim2 trim1 trim0 chala_input
-Xstage1 vdd 0 in_outp in_outn s1_outp s1_outn s1_outp s1_outn vbn vbc chala_stage1
-Xstage2 vdd 0 s1_outp s1_outn outp outn outp outn vbn vbc chala_stage2
-Xdcoc vdd 0 outp outn in_outp in_outn vbn vbc chala_dcoc
-
-* slicer input
-Cload_p outp 0 200f
-Cload_n outn 0 200f
-
 .control
-save vdd#branch in_outp in_outn s1_outp s1_outn outp outn
+save vdd#branch xdut.in_outp xdut.in_outn xdut.s1_outp xdut.s1_outn outp outn
 op
 let idd_ua = -i(vdd)*1e6
 if idd_ua < 10
@@ -35,8 +27,8 @@ end
 
 * each stage's output over its own input
 ac dec 50 10k 100meg
-let stage1 = db((v(s1_outp) - v(s1_outn))/(v(in_outp) - v(in_outn)))
-let stage2 = db((v(outp) - v(outn))/(v(s1_outp) - v(s1_outn)))
+let stage1 = db((v(xdut.s1_outp) - v(xdut.s1_outn))/(v(xdut.in_outp) - v(xdut.in_outn)))
+let stage2 = db((v(outp) - v(outn))/(v(xdut.s1_outp) - v(xdut.s1_outn)))
 meas ac stage1_gain_db find stage1 at=450k
 meas ac stage2_gain_db find stage2 at=450k
 let stage1_relative = stage1 - stage1_gain_db

@@ -249,6 +249,15 @@ kick off from a slow ramp at ss_cold (147.6 us, against the 50 us limit).
 Benches and measurements
 ------------------------
 
+**The stage bench left out the wiring between cells.** Its first version
+wired the five cells into a chain of its own, without the top cell's wire
+estimates, so a stage's configuration judged a lighter load than the
+``chala`` configuration did (stage 1's edge at ss_cold 3.98 MHz against
+3.93 MHz in ``ac``). The bench now runs the top cell through the common
+fixture, with the other cells as schematics, and gives 3.95 MHz; the
+remaining gap is stage 2, which is extracted in ``chala`` and a schematic
+in stage 1's own configuration.
+
 **A loop with no -180 degree crossing voided the loop bench.**
 ``measure.py`` raised when a loop's phase never reached -180 degrees inside
 the sweep, and the whole ``loops`` run, with the other loops' figures, was

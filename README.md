@@ -60,15 +60,16 @@ ff_hot) at trim codes 0 and 15, with 30 mismatch samples for the offset and
 | Code 15 gain at 1.8 V, 27 C | at least 31 dB (our own) | 31.88 dB | 31.76 dB (ss) | 31.81 dB |
 
 Each drawn stage has its own configuration, whose stage bench runs the
-stage extracted between the input cell and the other stage (`signoff run
+stage extracted in the whole circuit, with the other cells as schematics
+and the top cell's wire estimates (`signoff run
 signoff/chala_stage1.toml` and `chala_stage2.toml`, 2026-12-22):
 
 | Row (our own) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Stage 1 gain at 450 kHz | 12.5 to 13.5 dB | 12.80 dB | 12.17 dB, missed | 13.31 dB |
-| Stage 1 upper -3 dB frequency | at least 3.2 MHz | | 3.98 MHz (lowest) | |
+| Stage 1 upper -3 dB frequency | at least 3.2 MHz | 4.96 MHz | 3.95 MHz | 6.16 MHz |
 | Stage 2 gain at 450 kHz | 11.5 to 12.5 dB | 11.64 dB | 10.87 dB, missed | 12.27 dB |
-| Stage 2 upper -3 dB frequency | at least 6.4 MHz | | 8.23 MHz (lowest) | |
+| Stage 2 upper -3 dB frequency | at least 6.4 MHz | 9.76 MHz | 8.03 MHz | 11.73 MHz |
 
 The trimmed gain, the model's upper band edge, the trim logic's bench and
 its flow are not built yet. They stand with the stage gain rows' misses at
@@ -124,8 +125,8 @@ the crossings record):
 
     make test
 
-CI runs `.ci/run`, which calls `make test`, `make layout` and `make
-signoff` and prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test` and `make signoff` (which
+draws the stages first) and prints `signoff/pending`.
 
 While designing, one bench at one corner runs with `make bench BENCH=loops
 CORNER=ss_cold`. Outside CI, `make gmid` prints gm/ID of the bias unit and
