@@ -39,8 +39,8 @@ layout:
 	done
 	@echo "layout: $(LAYOUTS)"
 
-# one bench at one corner while designing
-bench:
+# one bench at one corner while designing, with the drawn stages
+bench: layout
 	signoff sim signoff/chala.toml $(BENCH) --corner $(CORNER)
 
 # gm/ID of the bias unit and every cell pair, and gm*R of stage 1's last
@@ -53,15 +53,15 @@ gmid:
 
 # midband gain spread over 30 mismatch samples at code 8 (design review R4);
 # its configuration lies outside signoff/, so CI does not run it
-gain-sigma:
+gain-sigma: layout
 	signoff sim benches/gain_sigma.toml ac --corner tt --out build/gain-sigma
 
 # each block's shortest bench at the crossings, then doc/crossings.rst; its
 # configuration lies outside signoff/, so CI does not run it
-crossings:
+crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings/logs
 	@plan=$$(python3 benches/crossings.py plan) || exit 1; \
-	inputs="cells/*.spice cells/wires/*.spice benches/*.sp benches/*.spice benches/measure.py \
+	inputs="cells/*.spice cells/wires/*.spice layout/chala_stages.tcl benches/*.sp benches/*.spice benches/measure.py \
 	  benches/crossings.toml signoff/chala.toml signoff/chala.limits.toml"; \
 	before=$$(cat $$inputs | md5sum); \
 	commit=$$(git describe --always --dirty); \
