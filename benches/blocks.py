@@ -1,0 +1,305 @@
+"""Block runs of the whole circuit in ngspice, reduced to the model's parameters."""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MIDBAND = 450e3
+
+# mirror tree, in bias units (the multiplier's unit current)
+TRIM_BASE = 0.70
+TRIM_STEP = 0.04
+INPUT_UNITS = 4.0
+STAGE1_UNITS = (3.0, 3.0, 3.0)
+STAGE1_FEEDBACK_UNITS = 0.4
+STAGE2_UNITS = (4.0, 4.0, 4.0)
+STAGE2_FEEDBACK_UNITS = 0.6
+OFFSET_UNITS = 2.25
+BIAS_UNITS = 7.0
+
+# nets of every wrdata file of the sweeps, in order
+NETS = ("source", "gate", "input", "s1_node1", "s1_node2", "s1_out", "s1_feedback",
+        "s2_node1", "s2_node2", "s2_out", "s2_feedback", "filter", "sense")
+CODE_NETS = ("source", "gate", "input", "filter", "output")
+
+
+class BlockError(Exception):
+    pass
+
+
+def input_tail(code):
+    """Input cell tail as a fraction of nominal at a trim code."""
+    return TRIM_BASE + TRIM_STEP * code
+
+
+def write_deck(folder, body, header, netlist, settings):
+    """A deck in `folder`: the body's title, the corner and cells, then the body.
+
+    Relative includes of the body are taken from benches/, and each setting
+    becomes a control variable at the start of its control block.
+    """
+    with open(os.path.join(ROOT, "benches", body)) as handle:
+        lines = handle.read().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {os.path.join(ROOT, 'benches', words[1])}"
+        deck.append(line)
+        if line.strip() == ".control":
+            deck.extend(f"set {name} = {value}" for name, value in settings.items())
+    path = os.path.join(folder, body)
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    return path
+
+
+def run_ngspice(folder, deck, log_name):
+    log = os.path.join(folder, log_name)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise BlockError(f"ngspice stopped with status {result.returncode}, see {log}")
+    for line in text.splitlines():
+        if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "dead bias" in line:
+            raise BlockError(f"{log}: {line.strip()}")
+    return text
+
+
+def echoed(text, names):
+    """The 'name = number' lines that a deck echoed, each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BlockError(f"{name}: echoed {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BlockError(f"{name}: not a number: {found[0]}")
+        if not math.isfinite(values[name]):
+            raise BlockError(f"{name}: {found[0]}")
+    return values
+
+
+def read_complex(path, names):
+    """A wrdata file of complex vectors: frequency, real, imaginary for each."""
+    if not os.path.isfile(path):
+        raise BlockError(f"{path}: no such file")
+    frequency = []
+    columns = {name: [] for name in names}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3 * len(names):
+                raise BlockError(f"{path}:{number}: {len(fields)} fields, expected {3 * len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise BlockError(f"{path}:{number}: not a number")
+            if not all(math.isfinite(value) for value in values):
+                raise BlockError(f"{path}:{number}: nan or inf")
+            frequency.append(values[0])
+            for index, name in enumerate(names):
+                columns[name].append(complex(values[3 * index + 1], values[3 * index + 2]))
+    if not frequency:
+        raise BlockError(f"{path}: empty")
+    if any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise BlockError(f"{path}: frequency does not rise")
+    return frequency, columns
+
+
+def read_trace(path):
+    """A wrdata file of one real vector: time, value."""
+    if not os.path.isfile(path):
+        raise BlockError(f"{path}: no such file")
+    time, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise BlockError(f"{path}:{number}: {len(fields)} fields, expected 2")
+            try:
+                t, value = float(fields[0]), float(fields[1])
+            except ValueError:
+                raise BlockError(f"{path}:{number}: not a number")
+            time.append(t)
+            values.append(value)
+    if len(time) < 100:
+        raise BlockError(f"{path}: only {len(time)} points")
+    return time, values
+
+
+def at_frequency(frequency, values, target):
+    """Complex value at `target`, interpolated on a log frequency axis."""
+    if not frequency[0] <= target <= frequency[-1]:
+        raise BlockError(f"{target:g} Hz lies outside the sweep")
+    for index in range(1, len(frequency)):
+        if frequency[index] >= target:
+            low, high = frequency[index - 1], frequency[index]
+            share = math.log(target / low) / math.log(high / low) if high > low else 0.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def corner_frequency(frequency, values, reference, direction):
+    """Where |values| falls 3 dB under `reference`, searching up or down."""
+    level = abs(reference) / math.sqrt(2)
+    magnitudes = [abs(value) for value in values]
+    indices = range(1, len(frequency))
+    if direction == "down":
+        indices = reversed(indices)
+    for index in indices:
+        a, b = magnitudes[index - 1], magnitudes[index]
+        if (a - level) * (b - level) <= 0 and a != b:
+            share = (a - level) / (a - b)
+            return math.exp(math.log(frequency[index - 1])
+                            + share * math.log(frequency[index] / frequency[index - 1]))
+    raise BlockError(f"no 3 dB point {direction} of the sweep")
+
+
+def solve_pair(first, second, output, one, other):
+    """Transfers x, y with output = x*one + y*other, from two excitations."""
+    determinant = first[one] * second[other] - second[one] * first[other]
+    if abs(determinant) == 0:
+        raise BlockError("the two excitations are not independent")
+    x = (first[output] * second[other] - second[output] * first[other]) / determinant
+    y = (first[one] * second[output] - second[one] * first[output]) / determinant
+    return x, y
+
+
+def cell_fit(frequency, transfer, low=10e3):
+    """Flat gain and -3 dB pole of one resistively loaded cell."""
+    gain = abs(at_frequency(frequency, transfer, low))
+    pole = corner_frequency([f for f in frequency if f >= low],
+                            [t for f, t in zip(frequency, transfer) if f >= low], gain, "up")
+    return gain, pole
+
+
+def fit(folder, text):
+    """The model's parameters and the transistors' own figures from one block run."""
+    drops = echoed(text, ["in_drop_0", "in_drop_8", "in_drop_15", "s1_drop1", "s1_drop2",
+                          "s1_drop3", "s2_drop1", "s2_drop2", "s2_drop3", "idd_ua",
+                          "tran_in_drop"])
+    if abs(drops["tran_in_drop"] - drops["in_drop_8"]) > 5e-3:
+        raise BlockError(f"operating point differs from the transient start: input cell drop "
+                         f"{drops['in_drop_8']:.4f} V against {drops['tran_in_drop']:.4f} V")
+
+    frequency, driven = read_complex(os.path.join(folder, "ac_input.txt"), NETS)
+    _, stage1 = read_complex(os.path.join(folder, "ac_stage1.txt"), NETS)
+    _, stage2 = read_complex(os.path.join(folder, "ac_stage2.txt"), NETS)
+    _, offset = read_complex(os.path.join(folder, "ac_offset.txt"), NETS)
+
+    def point(run, index):
+        return {name: values[index] for name, values in run.items()}
+
+    params = {}
+
+    # high-pass, from the source
+    highpass = [g / s for g, s in zip(driven["gate"], driven["source"])]
+    params["HP_GAIN"] = abs(at_frequency(frequency, highpass, MIDBAND))
+    params["HP_POLE_HZ"] = corner_frequency(frequency, highpass,
+                                            params["HP_GAIN"], "down")
+
+    # input cell and offset feed, separated by the offset injection
+    input_cell, offset_feed = [], []
+    for index in range(len(frequency)):
+        x, y = solve_pair(point(driven, index), point(offset, index), "input", "gate", "filter")
+        input_cell.append(x)
+        offset_feed.append(y)
+    params["IN_GAIN"], params["IN_POLE_HZ"] = cell_fit(frequency, input_cell)
+    params["OFFSET_GAIN"] = abs(at_frequency(frequency, offset_feed, 10e3))
+
+    # offset low-pass, from the sensed output
+    lowpass = [f / s for f, s in zip(offset["filter"], offset["sense"])]
+    params["OFFSET_LP_GAIN"] = abs(lowpass[0])
+    params["OFFSET_LP_HZ"] = corner_frequency(frequency, lowpass, lowpass[0], "up")
+
+    # each stage: cell 1 and the feedback pair share a load
+    for stage, injected, stage_in in (("S1", stage1, "input"), ("S2", stage2, "s1_out")):
+        prefix = stage.lower()
+        first, feedback = [], []
+        for index in range(len(frequency)):
+            x, y = solve_pair(point(driven, index), point(injected, index),
+                              f"{prefix}_node1", stage_in, f"{prefix}_feedback")
+            first.append(x)
+            feedback.append(y)
+        params[f"{stage}_GAIN1"], params[f"{stage}_POLE1_HZ"] = cell_fit(frequency, first)
+        params[f"{stage}_FB_GAIN"] = abs(at_frequency(frequency, feedback, 10e3))
+        out = "s1_out" if stage == "S1" else "s2_out"
+        second = [b / a for a, b in zip(driven[f"{prefix}_node1"], driven[f"{prefix}_node2"])]
+        third = [b / a for a, b in zip(driven[f"{prefix}_node2"], driven[out])]
+        params[f"{stage}_GAIN2"], params[f"{stage}_POLE2_HZ"] = cell_fit(frequency, second)
+        params[f"{stage}_GAIN3"], params[f"{stage}_POLE3_HZ"] = cell_fit(frequency, third)
+
+    # trim scaling of the input cell, from its gain at codes 0 and 15
+    gains = {}
+    for code in (0, 15):
+        _, code_driven = read_complex(os.path.join(folder, f"ac_code{code}_input.txt"), CODE_NETS)
+        _, code_offset = read_complex(os.path.join(folder, f"ac_code{code}_offset.txt"), CODE_NETS)
+        x, _ = solve_pair(point(code_driven, 0), point(code_offset, 0), "input", "gate", "filter")
+        gains[code] = abs(x)
+    params["IN_ALPHA"] = math.log(gains[15] / gains[0]) / math.log(input_tail(15) / input_tail(0))
+
+    # limiting: each tail times its load, from the load drops
+    per_code = 2 * (drops["in_drop_15"] - drops["in_drop_0"]) / (input_tail(15) - input_tail(0))
+    params["IN_SWING"] = per_code * input_tail(8)
+    params["OFFSET_SWING"] = 2 * drops["in_drop_8"] - params["IN_SWING"]
+    for stage, cells, feedback_units in (("S1", STAGE1_UNITS, STAGE1_FEEDBACK_UNITS),
+                                         ("S2", STAGE2_UNITS, STAGE2_FEEDBACK_UNITS)):
+        prefix = stage.lower()
+        share = cells[0] / (cells[0] + feedback_units)
+        params[f"{stage}_SWING1"] = 2 * drops[f"{prefix}_drop1"] * share
+        params[f"{stage}_FB_SWING"] = 2 * drops[f"{prefix}_drop1"] * (1 - share)
+        params[f"{stage}_SWING2"] = 2 * drops[f"{prefix}_drop2"]
+        params[f"{stage}_SWING3"] = 2 * drops[f"{prefix}_drop3"]
+
+    # bias unit, from the supply current and the mirror tree
+    units = (BIAS_UNITS + INPUT_UNITS * input_tail(8) + sum(STAGE1_UNITS) + STAGE1_FEEDBACK_UNITS
+             + sum(STAGE2_UNITS) + STAGE2_FEEDBACK_UNITS + OFFSET_UNITS)
+    params["UNIT_A"] = drops["idd_ua"] * 1e-6 / units
+
+    for name, value in params.items():
+        if not math.isfinite(value) or value <= 0:
+            raise BlockError(f"{name} = {value}: not a positive number")
+
+    # the transistors' own figures, on the same run
+    chain = [o / s for o, s in zip(driven["s2_out"], driven["source"])]
+    midband = abs(at_frequency(frequency, chain, MIDBAND))
+    reference = {
+        "gain_db": 20 * math.log10(midband),
+        "fh_mhz": corner_frequency(frequency, chain, midband, "down") / 1e6,
+        "fl_khz": corner_frequency([f for f in frequency if f <= MIDBAND],
+                                   [c for f, c in zip(frequency, chain) if f <= MIDBAND],
+                                   midband, "down") / 1e3,
+        "idd_ua": drops["idd_ua"],
+    }
+    time, output = read_trace(os.path.join(folder, "tran_large.txt"))
+    settled = [value for t, value in zip(time, output) if t >= time[-1] - 20e-6]
+    reference["swing_mv"] = 1e3 * (max(settled) - min(settled)) / 2
+    return params, reference
+
+
+def extract(folder, header, netlist, vdd, temp):
+    deck = write_deck(folder, "blocks.sp", header, netlist, {"run_vdd": vdd, "run_temp": temp})
+    text = run_ngspice(folder, deck, "blocks.log")
+    return fit(folder, text)
+
+
+def write_parameters(path, params):
+    """The parameters as SystemVerilog parameter overrides for the model."""
+    with open(path, "w") as handle:
+        handle.write("// written by benches/blocks.py from this run's ngspice block runs\n")
+        for index, (name, value) in enumerate(sorted(params.items())):
+            comma = "," if index < len(params) - 1 else ""
+            handle.write(f"  .{name}({value:.9g}){comma}\n")

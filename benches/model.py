@@ -1,0 +1,68 @@
+"""Model bench: block runs at the corner, the model against the transistors."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise blocks.BlockError(f"{name} is not set")
+    return value
+
+
+def run_model(folder, params, step_ns=0.5):
+    """Compile and run the model bench, and read its three figures."""
+    blocks.write_parameters(os.path.join(folder, "model_parameters.svh"), params)
+    folder = os.path.abspath(folder)
+    binary = os.path.join(folder, "model.vvp")
+    compile_log = os.path.join(folder, "iverilog.log")
+    with open(compile_log, "w") as handle:
+        result = subprocess.run(
+            ["iverilog", "-g2012", f"-Pmodel_tb.STEP_NS={step_ns}", "-I", folder, "-o", binary,
+             os.path.join(blocks.ROOT, "model", "chala_model.sv"),
+             os.path.join(blocks.ROOT, "benches", "model_tb.sv")],
+            stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise blocks.BlockError(f"iverilog failed, see {compile_log}")
+    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "vvp.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise blocks.BlockError(f"the model run failed: {result.stdout.strip()[-200:]}")
+    return blocks.echoed(result.stdout, ["gain_db", "fh_mhz", "swing_mv"])
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    params, transistors = blocks.extract(folder, environment("SIGNOFF_HEADER"),
+                                         environment("SIGNOFF_NETLIST"),
+                                         float(environment("SIGNOFF_VDD")),
+                                         float(environment("SIGNOFF_TEMP")))
+    model = run_model(folder, params)
+
+    print(f"fh_error_pct = {abs(model['fh_mhz'] / transistors['fh_mhz'] - 1) * 100:.4f}")
+    print(f"gain_error_db = {abs(model['gain_db'] - transistors['gain_db']):.4f}")
+    print(f"model_fh_mhz = {model['fh_mhz']:.4f}")
+    print(f"transistor_fh_mhz = {transistors['fh_mhz']:.4f}")
+    print(f"model_gain_db = {model['gain_db']:.4f}")
+    print(f"transistor_gain_db = {transistors['gain_db']:.4f}")
+    print(f"model_swing_mv = {model['swing_mv']:.2f}")
+    print(f"transistor_swing_mv = {transistors['swing_mv']:.2f}")
+    stage1_pole = (params["S1_POLE1_HZ"] + params["S1_POLE2_HZ"] + params["S1_POLE3_HZ"]) / 3
+    print(f"input_pole_ratio = {params['IN_POLE_HZ'] / stage1_pole:.4f}")
+    print(f"stage1_loop_gain = {params['S1_FB_GAIN'] * params['S1_GAIN2'] * params['S1_GAIN3']:.4f}")
+    print(f"stage2_loop_gain = {params['S2_FB_GAIN'] * params['S2_GAIN2'] * params['S2_GAIN3']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except blocks.BlockError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
