@@ -9,17 +9,14 @@ import sys
 import tomllib
 
 CONFIG = "benches/crossings.toml"
-BENCHES = {"startup": [None], "loops": [None], "ac": [0, 15], "burst": [0, 15]}
+BENCHES = {"startup": [None], "loops": [None], "ac": [0, 15], "burst": [0, 15], "trim": [None]}
 BLOCKS = {
     "startup": "bias",
     "loops": "stage 1, stage 2 and the offset loop",
     "ac": "input cell and the whole chain",
     "burst": "the whole function",
+    "trim": "the gain after the trim search",
 }
-
-# The trim bench is not built, so ac's gain at the ends of the trim range
-# stands in for the trimmed gain. Every code lies between the two.
-STAND_INS = {"trim.gain_db": "ac.gain_db"}
 
 RUN = re.compile(r"^(\w+) (\S+?)(?: trim_code=(\S+))?: (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
@@ -44,8 +41,7 @@ def bench_rows(specs):
     for spec in specs:
         if "corners" in spec:
             continue
-        figure = STAND_INS.get(spec["figure"], spec["figure"])
-        bench, name = figure.split(".", 1)
+        bench, name = spec["figure"].split(".", 1)
         if bench in rows:
             rows[bench].append({
                 "row": spec["name"],
@@ -54,7 +50,6 @@ def bench_rows(specs):
                 "max": spec.get("max"),
                 "unit": spec.get("unit", ""),
                 "stretch": spec.get("stretch", False),
-                "stand_in": spec["figure"] in STAND_INS,
             })
     return rows
 
@@ -62,7 +57,7 @@ def bench_rows(specs):
 def rows_held_elsewhere(specs):
     """Rows of these benches that name their own corners, so are not judged at the crossings."""
     return [spec["name"] for spec in specs
-            if "corners" in spec and STAND_INS.get(spec["figure"], spec["figure"]).split(".")[0] in BENCHES]
+            if "corners" in spec and spec["figure"].split(".")[0] in BENCHES]
 
 
 def limit_text(row):
@@ -139,9 +134,7 @@ def parse_verdicts(text):
 def judge(bench, corner, text, rows):
     """Table lines and failures of one bench at one crossing.
 
-    Every row is signoff's own verdict from the run's log. Only the stand-in
-    for the trimmed gain, whose figure no bench prints yet, is held here to
-    its row's limits at each trim code.
+    Every row is signoff's own verdict from the run's log.
     """
     runs = parse_log(text, bench, corner) if text is not None else {}
     verdicts = parse_verdicts(text) if text is not None else {}
@@ -161,27 +154,6 @@ def judge(bench, corner, text, rows):
             failures.append(f"{bench} at {where}: {reason}")
 
     for row in rows:
-        if row.get("stand_in"):
-            for code in BENCHES[bench]:
-                run = runs.get(None if code is None else float(code))
-                value = run.get(row["figure"]) if isinstance(run, dict) else None
-                at = corner if code is None else f"{corner} trim_code={code}"
-                if value is None:
-                    result = "no figure"
-                    if isinstance(run, dict):
-                        failures.append(f"{bench} at {at}: no {row['figure']} printed")
-                else:
-                    held = (row["min"] is None or value >= row["min"]) and \
-                        (row["max"] is None or value <= row["max"])
-                    result = "met" if held else "missed"
-                    if not held:
-                        failures.append(f"{bench} at {at}: {row['figure']} = {value:g}, "
-                                        f"limit {limit_text(row)} (row {row['row']}, untrimmed)")
-                lines.append({"corner": corner, "row": f"{row['row']} ({row['figure']}, untrimmed)",
-                              "value": "none" if value is None else f"{value:g} {row['unit']}".strip(),
-                              "where": at, "limit": limit_text(row), "result": result})
-            continue
-
         verdict = verdicts.get(row["row"])
         if verdict is None or verdict["status"] is None:
             reason = "no verdict from signoff" if verdict is None else verdict["text"]
@@ -253,11 +225,9 @@ def record(corners, rows, logs, wall_time, commit="unknown", changed=False, else
         "Each block is judged by the shortest bench that prints its rows, the",
         "specification's and our own (stage1_loop_gain, stage2_loop_gain and",
         "stage_width_ratio). Each row's result is signoff's own verdict, as ``signoff sim``",
-        "prints it, with the worst value over the run's trim codes. The gain row's figure",
-        "comes from the trim bench, which is not built, so ac's gain_db at codes 0 and 15",
-        "stands in for it and is held to the gain row's limits here: the trimmed gain lies",
-        "between the two, so a pass there covers every code, and a miss means that only",
-        "some codes hold. Stretch rows are shown but gate nothing. The offset bench (30",
+        "prints it, with the worst value over the run's trim codes. The gain row takes the",
+        "trim bench's code, found against the model at 1.8 V and 27 C and replayed at the",
+        "crossing. Stretch rows are shown but gate nothing. The offset bench (30",
         "mismatch samples) and the noise bench (a stretch row) are not run at the crossings.",
         "",
     ]

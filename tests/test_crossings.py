@@ -28,8 +28,6 @@ LOOP_GAIN = {"row": "stage1_loop_gain", "figure": "stage1_loop_gain", "min": 1.2
 PHASE_MARGIN = {"row": "stage1_phase_margin", "figure": "stage1_pm_deg", "min": 45, "max": None,
                 "unit": "deg", "stretch": False}
 F_HIGH = {"row": "f_high", "figure": "fh_mhz", "min": 2, "max": None, "unit": "MHz", "stretch": False}
-GAIN = {"row": "gain", "figure": "gain_db", "min": 26, "max": 34, "unit": "dB", "stretch": False,
-        "stand_in": True}
 
 
 class Parse(unittest.TestCase):
@@ -82,14 +80,6 @@ class Judge(unittest.TestCase):
         self.assertEqual(lines[0]["result"], "missed, stretch")
         self.assertEqual(failures, [])
 
-    def test_stand_in_is_held_at_each_trim_code(self):
-        log = AC_LOG.replace("gain_db=26.1,", "gain_db=25.9,")
-        lines, failures = crossings.judge("ac", "slow_cold", log, [GAIN])
-        self.assertEqual([line["result"] for line in lines], ["missed", "met"])
-        self.assertEqual(len(failures), 1)
-        self.assertIn("gain_db = 25.9", failures[0])
-        self.assertIn("untrimmed", failures[0])
-
 
 class Broken(unittest.TestCase):
 
@@ -137,12 +127,6 @@ class Broken(unittest.TestCase):
         self.assertEqual([line["result"] for line in lines], ["met"])
         self.assertEqual(len(failures), 1)
         self.assertIn("code 15", failures[0])
-
-    def test_stand_in_without_its_figure_fails(self):
-        log = AC_LOG.replace("gain_db=31.0, ", "")
-        lines, failures = crossings.judge("ac", "slow_cold", log, [GAIN])
-        self.assertEqual([line["result"] for line in lines], ["met", "no figure"])
-        self.assertEqual(len(failures), 1)
 
 
 class Record(unittest.TestCase):
