@@ -6,7 +6,10 @@ CORNER ?= tt
 
 LAYOUTS := build/layout/chala_stage1.gds build/layout/chala_stage2.gds
 
-.PHONY: all signoff test bench gmid gain-sigma layout pictures crossings
+.PHONY: all signoff test bench gmid gain-sigma layout pictures crossings plots ber flow characteristics
+
+# matplotlib for the datasheet curves, in a venv of the project's own
+VENV := build/venv
 
 all: test signoff
 
@@ -20,8 +23,13 @@ signoff: layout
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test:
-	python3 -m unittest discover -s tests -v
+test: $(VENV)/bin/python
+	$(VENV)/bin/python -m unittest discover -s tests -v
+
+$(VENV)/bin/python: doc/requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r doc/requirements.txt
 
 # both gain stages from one Magic script
 # Magic leaves with status 0 even when the script stops on an error, so the
@@ -61,8 +69,8 @@ gain-sigma: layout
 crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings/logs
 	@plan=$$(python3 benches/crossings.py plan) || exit 1; \
-	inputs="cells/*.spice cells/wires/*.spice layout/chala_stages.tcl benches/*.sp benches/*.spice benches/measure.py \
-	  benches/crossings.toml signoff/chala.toml signoff/chala.limits.toml"; \
+	inputs="cells/*.spice cells/wires/*.spice layout/chala_stages.tcl benches/*.sp benches/*.spice benches/*.py \
+	  benches/*.sv model/*.sv rtl/*.sv rtl/tb/*.sv benches/crossings.toml signoff/chala.toml signoff/chala.limits.toml"; \
 	before=$$(cat $$inputs | md5sum); \
 	commit=$$(git describe --always --dirty); \
 	start=$$(date +%s); \
@@ -80,3 +88,36 @@ crossings: layout
 # pictures of the drawn stages for the design notes (outside CI)
 pictures: layout
 	$${PYTHON_EXE:?needs the Python that has the klayout module} doc/plot_layout.py
+
+# the trim logic through the stock flow, as the flow bench runs it
+flow:
+	bash flow/run.sh
+
+# bit errors against input amplitude on the model, over a long Manchester
+# record at tt (outside CI)
+ber: layout
+	@rm -rf build/ber && mkdir -p build/ber
+	signoff sim signoff/chala.toml model --corner tt --out build/ber/blocks
+	python3 benches/ber.py --corner tt build/ber/blocks/spec/model/tt/model_parameters.svh build/ber/ber.csv
+
+# the datasheet's curves (outside CI); each run below is named in the datasheet
+plots: layout ber $(VENV)/bin/python
+	@rm -rf build/plots && mkdir -p build/plots
+	signoff sim signoff/chala.toml ac --at trim_code=8 --samples 0 -j 8 --out build/plots/extracted
+	signoff sim signoff/chala.toml ac --at trim_code=8 --samples 0 -j 8 --schematic --out build/plots/schematic
+	signoff sim signoff/chala.toml burst --corner tt --at trim_code=8 --out build/plots/burst
+	signoff sim signoff/chala.toml trim --samples 0 -j 8 --out build/plots/trim
+	signoff sim signoff/chala.toml offset -j 8 --out build/plots/offset
+	cp build/ber/ber.csv build/plots/ber.csv
+	$(VENV)/bin/python doc/plots.py build/plots doc/plots
+
+
+# the datasheet's tables, from the last whole sign-off run in build/signoff
+characteristics:
+	python3 doc/characteristics.py doc/characteristics_chala.rst \
+	  "From \`\`signoff run signoff/chala.toml\`\` of $$(date -r build/signoff/chala/report.json +%F), with both stages extracted." \
+	  signoff/chala.toml build/signoff/chala/spec/values.csv
+	python3 doc/characteristics.py doc/characteristics_stages.rst \
+	  "From \`\`signoff run\`\` of each stage's configuration, $$(date -r build/signoff/chala_stage1/report.json +%F)." \
+	  signoff/chala_stage1.toml build/signoff/chala_stage1/spec/values.csv \
+	  signoff/chala_stage2.toml build/signoff/chala_stage2/spec/values.csv

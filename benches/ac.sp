@@ -16,6 +16,7 @@ if idd_ua < 10
 else
   ac dec 50 100 100meg
   let gain = db(v(outp) - v(outn))
+  wrdata ac_gain.txt gain
   meas ac gain_db find gain at=450k
   let relative = gain - gain_db
   meas ac lower_edge when relative=-3 rise=1

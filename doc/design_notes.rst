@@ -69,8 +69,10 @@ the stages), and 0.338 dB on the schematic of the same design. The two
 netlists draw their random devices in another order, and a sigma from 30
 samples has a standard error of about 13 %, so they agree. A multiplier
 unit of twice the area (W=20 L=11.43) gave 0.381 dB extracted, too little
-to pay for about 1050 um2 more, and was not kept. The figure stands in
-``signoff/pending`` until the trim bench judges ``trimmed_gain``.
+to pay for about 1050 um2 more, and was not kept. The figure stays in
+``signoff/pending`` as a budget miss. The trim bench, which trims each
+sample against its own model, holds ``trimmed_gain`` at 29.81 to 30.21 dB
+over 8 samples at each of tt, ss and ff.
 
 Bias and start-up
 -----------------
@@ -245,6 +247,41 @@ configuration, where LVS catches it against the drawn stage, and the
 ``chala`` configuration plants a fault in the bias, which is still a
 schematic: a start-up clear device drawn at cascode size, which holds the
 kick off from a slow ramp at ss_cold (147.6 us, against the 50 us limit).
+
+Model and trim
+--------------
+
+**The model turned to nan before the logic's reset.** The trim bus is
+unknown until ``chala_trim`` leaves reset. An unknown code gave the input
+cell a swing of zero, the first step divided by it, and every state stayed
+nan for good, so the first trim search always ended on code 15. The model
+now keeps the last known code (code 8 at start) while the bus is unknown.
+
+**The loops bench's loop gain counts the offset loop as well.** The model's
+block runs separate each stage's cell 1 from its feedback pair and give an
+own loop gain of 1.39 (stage 1) and 1.40 (stage 2) at tt, where ``loops``
+prints 1.51 and 1.49 at 300 kHz. Injected at stage 1's feedback gates, the
+signal also returns through stage 2, the offset loop and the input cell,
+and at 300 kHz that path adds about 9 %. The project rows stay on the
+``loops`` figure, which is the loop that the margins see, and the model
+closes each stage's loop from its own parts.
+
+**A wrong pole capacitor in the input cell reached no band row.** Placed
+from the high-pass tile (31.5 um) instead of its own 21.75 um tile, the
+input cell's pole capacitance doubles and its pole halves, but the chain's
+upper edge at ss_hot only falls from 3.25 to 2.15 MHz, still above the
+2 MHz row. The model bench now prints the ratio of the input cell's pole to
+stage 1's mean cell pole from its block runs, 0.90 to 0.92 over the
+corners against the 0.85 planned, and the project row ``input_pole_ratio``
+holds it between 0.75 and 1.0. With the wrong tile it reads 0.47 at
+ss_hot, and the fault ``input_pole_wrong_tile`` is aimed at that row.
+
+**One logic case first expected a hand-picked code.** The long
+``cmp_valid`` case used the production target of 30.2 dB and expected
+code 4. The search gave code 5, because the model's code-5 gain at its
+default parameters is 30.21 dB, within the tester's 0.01 dB tie of the
+target, so the expectation and not the logic was wrong. The case now takes
+a target midway between two measured codes, as the other cases do.
 
 Benches and measurements
 ------------------------
