@@ -236,7 +236,8 @@ def record(corners, rows, logs, wall_time, commit="unknown", changed=False, else
                 ", ".join(elsewhere) + ".", ""]
     out += table(["Bench", "Block", "Trim codes", "Rows"],
                  [[bench, BLOCKS[bench],
-                   "8 (default)" if codes == [None] else ", ".join(str(c) for c in codes),
+                   ("the search's" if bench == "trim" else "8 (default)") if codes == [None]
+                   else ", ".join(str(c) for c in codes),
                    ", ".join(row["row"] for row in rows[bench])]
                   for bench, codes in BENCHES.items()])
     out += [

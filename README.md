@@ -5,7 +5,8 @@ wake-up receiver of a sensor chip. It takes a DC-blocked differential
 baseband, gives 30 dB of gain from about 40 kHz to 4.2 MHz, and drives the
 chip's slicer. It runs from 1.62 to 1.98 V and from -40 to 125 C on about
 36 uA. Every circuit is a hand-written ngspice netlist on the kit's
-nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1.
+nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The gain trim search
+and the real-number model are SystemVerilog.
 
 ```
  inp/inn --[high-pass]--[input cell, 5 dB]--+--[stage 1, 13 dB]--[stage 2, 12 dB]--+-- outp/outn
@@ -28,36 +29,49 @@ pins scale only the input cell's tail, from 0.70 to 1.30 of nominal.
 ## Results
 
 The figures come from the whole sign-off run `signoff run
-signoff/chala.toml` made on 2026-12-22 with both gain stages drawn and
+signoff/chala.toml` made on 2026-12-22, with both gain stages drawn and
 extracted; the bias, input cell and offset loop are schematics with
-estimated wire loads. The last column comes from `signoff sim
-signoff/chala.toml ac burst offset loops startup noise --schematic`, made
-the same day on the same design, where every cell is its schematic and the
-stages carry no wire loads; it is given where the figure moved. Each row
-gives tt and the worst of the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) at trim codes 0 and 15, with 30 mismatch samples for the offset and
-8 for the trim-reach rows. The model is not built.
+estimated wire loads. Each row gives tt and the worst of the five corners
+(tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim codes 0 and 15, with 30
+mismatch samples for the offset and 8 for each trim row. The gain rows take
+the code that the trim search chose against the model. The datasheet
+(`doc/datasheet.rst`) gives min, typ and max of every row.
 
-| Row | Limit | tt | Worst corner, extracted | Schematic, where it moved |
+| Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Bit errors, both bursts | 0 | 0 | 0 | |
-| Midband gain, codes 0 / 8 / 15 | 26 to 34 dB after trim | 27.7 / 30.7 / 32.6 dB | trim bench not built; code 8 runs 28.91 (ss_cold) to 32.19 dB (ff_hot) | |
-| Lower -3 dB frequency | 10 to 100 kHz | 40.2 kHz | 29.2 kHz (ss_cold) to 54.3 kHz (ff_hot) | |
-| Upper -3 dB frequency | at least 2 MHz | 4.20 MHz | 3.25 MHz (ss_hot) | 4.64 MHz at tt, 3.55 MHz (ss_hot) |
-| Gain peaking | at most 3 dB (stretch 1 dB) | 0.11 dB | 0.42 dB (ff_hot) | 0.11 dB (ff_hot) |
-| Output offset, mean +- 3 sigma of 30 samples | within 30 mV | -6.5 / +8.0 mV | +8.5 mV (ff_hot) | |
-| Supply current at code 15 | at most 60 uA | 35.6 uA | (tt only) | |
-| Duty cycle at 40 mVpp | 45 to 55 % | 49.8 % | 49.8 % (ff_hot) | |
-| Duty cycle at 400 mVpp | 45 to 55 % | 50.1 % | 50.1 % (ss_hot) | |
-| Input noise, 10 kHz to 2 MHz | stretch, below 150 uVrms | 90.0 uVrms | 107.7 uVrms (ss_hot) | |
-| Stage 1 phase / gain margin | at least 45 deg / 10 dB | 101.6 deg / 13.9 dB | 91.9 deg / 13.0 dB (ff_hot) | 90.1 deg / 12.4 dB (ff_hot) |
-| Stage 2 phase / gain margin | at least 45 deg / 10 dB | 108.6 deg / 13.1 dB | 100.2 deg / 12.4 dB (ff_hot) | 96.3 deg / 11.6 dB (ff_hot) |
-| Offset loop phase margin | at least 45 deg | 91.3 deg | 90.5 deg (ff_hot) | |
-| Bias start-up | at most 50 us | 6.2 us | 9.3 us (ss_cold) | |
-| Stage 1 / stage 2 loop gain | 1.2 to 1.8 (our own) | 1.51 / 1.49 | 1.29 / 1.35 (ss_cold) to 1.64 / 1.55 (ff_hot) | 1.29 / 1.34 to 1.61 / 1.53 |
-| Stage width ratio | 1.5 to 2.5 (our own) | 1.98 | 1.92 to 2.04 | 1.96 to 2.09 |
-| Code 0 gain at 1.8 V, 27 C | at most 29 dB (our own) | 28.12 dB | 28.20 dB (ff) | 28.03 dB |
-| Code 15 gain at 1.8 V, 27 C | at least 31 dB (our own) | 31.88 dB | 31.76 dB (ss) | 31.81 dB |
+| Bit errors, both bursts (`function_typical`, `function`) | 0 | 0 | 0 | extracted |
+| Midband gain after trim (`gain`) | 26 to 34 dB | 30.07 dB | 28.17 dB (ss_cold) to 31.64 dB (ff_hot) | extracted, code from the model |
+| Gain after trim at 1.8 V, 27 C (`trimmed_gain`) | 29 to 31 dB | 29.91 to 30.13 dB | 29.81 dB (ss) to 30.21 dB (ff), 24 samples | extracted, code from the model |
+| Lower -3 dB frequency (`f_low`) | 10 to 100 kHz | 40.2 kHz | 29.2 kHz (ss_cold) to 54.3 kHz (ff_hot) | extracted |
+| Upper -3 dB frequency (`f_high`) | at least 2 MHz | 4.20 MHz | 3.25 MHz (ss_hot) | extracted |
+| Gain peaking (`peaking`, stretch `peaking_flat`) | at most 3 dB (stretch 1 dB) | 0.11 dB | 0.42 dB (ff_hot) | extracted |
+| Output offset, mean +- 3 sigma of 30 samples (`offset`) | within 30 mV | -6.5 / +8.0 mV | +8.5 mV (ff_hot) | extracted |
+| Supply current at code 15 (`supply_current`) | at most 60 uA | 35.6 uA | (tt only) | extracted |
+| Duty cycle at 40 mVpp (`duty_40mv`) | 45 to 55 % | 49.8 % | 49.8 % (ff_hot) | extracted |
+| Duty cycle at 400 mVpp (`duty_400mv`) | 45 to 55 % | 50.1 % | 50.1 % (ss_hot) | extracted |
+| Input noise, 10 kHz to 2 MHz (`noise`, stretch) | below 150 uVrms | 90.0 uVrms | 107.7 uVrms (ss_hot) | extracted, .noise |
+| Stage 1 phase / gain margin | at least 45 deg / 10 dB | 101.6 deg / 13.9 dB | 91.9 deg / 13.0 dB (ff_hot) | extracted |
+| Stage 2 phase / gain margin | at least 45 deg / 10 dB | 108.6 deg / 13.1 dB | 100.2 deg / 12.4 dB (ff_hot) | extracted |
+| Offset loop phase margin (`dcoc_phase_margin`) | at least 45 deg | 91.3 deg | 90.5 deg (ff_hot) | extracted |
+| Bias start-up (`bias_startup`) | at most 50 us | 6.2 us | 9.3 us (ss_cold) | extracted |
+| Model upper edge against the transistors (`model_f_high`) | within 15 % | 2.8 % | 3.6 % (ff_cold) | model against extracted |
+| Trim logic bench failures (`logic_bench`) | 0 | 0 | (no corner) | RTL in Icarus |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | (no corner) | RTL in Icarus |
+| Worst setup / hold slack, slow and fast (`flow_setup_slack`, `flow_hold_slack`) | at least 0 ns | 78.0 / 0.21 ns | (both corners in one run) | routed logic |
+| Derate applied (`flow_derate`) | at least 5 % | 5.0 % | | routed logic |
+| Route violations (`flow_route_violations`) | 0 | 0 | | routed logic |
+
+Our own rows, in the same run:
+
+| Row | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| Stage 1 / stage 2 loop gain | 1.2 to 1.8 | 1.51 / 1.49 | 1.29 / 1.35 (ss_cold) to 1.64 / 1.55 (ff_hot) | extracted |
+| Stage width ratio | 1.5 to 2.5 | 1.98 | 1.92 to 2.04 | extracted |
+| Code 0 gain at 1.8 V, 27 C | at most 29 dB | 28.12 dB | 28.20 dB (ff) | extracted |
+| Code 15 gain at 1.8 V, 27 C | at least 31 dB | 31.88 dB | 31.76 dB (ss) | extracted |
+| Gain after trim at ff, -40 C, 1.62 V (`gain_fast_cold_low_supply`) | 26 to 34 dB | | 28.27 dB | extracted, code from the model |
+| Model gain error at 450 kHz (`model_gain`) | within 0.3 dB | 0.11 dB | 0.12 dB (ff_hot) | model against extracted |
+| Input pole over stage 1's cell pole (`input_pole_ratio`) | 0.75 to 1.0 | 0.91 | 0.90 (ss_hot) to 0.92 (ff_cold) | block runs |
 
 Each drawn stage has its own configuration, whose stage bench runs the
 stage extracted in the whole circuit, with the other cells as schematics
@@ -71,12 +85,36 @@ signoff/chala_stage1.toml` and `chala_stage2.toml`, 2026-12-22):
 | Stage 2 gain at 450 kHz | 11.5 to 12.5 dB | 11.64 dB | 10.87 dB, missed | 12.27 dB |
 | Stage 2 upper -3 dB frequency | at least 6.4 MHz | 9.76 MHz | 8.03 MHz | 11.73 MHz |
 
-The trimmed gain, the model's upper band edge, the trim logic's bench and
-its flow are not built yet. They stand with the stage gain rows' misses at
-ss_cold, the gain spread and code 0's miss at two crossings in
-`signoff/pending`, which CI prints. The crossings record in `doc/` holds the blocks'
-shortest benches at seven crossings of process, passives, supply and
+The stage gain rows' misses at ss_cold and the gain spread over mismatch
+stand in `signoff/pending`, which CI prints, each with its figure and
+reason. The crossings record in `doc/` holds the blocks' shortest benches
+and the trim bench at seven crossings of process, passives, supply and
 temperature (`make crossings`, outside CI).
+
+## Trim
+
+The gain is trimmed once on the tester, at 1.8 V and 27 C, by the logic
+block `chala_trim` (`rtl/chala_trim.sv`), a 4-bit successive-approximation
+search clocked at 10 MHz. The tester drives a 2 mVpp tone at 450 kHz,
+measures the output amplitude at the code on `trim`, and answers whether it
+lies above the 30.2 dB target. The handshake for the tester:
+
+1. Release `rst_n` and raise `start`. The logic raises `busy` and puts 1000
+   on `trim`.
+2. Let the amplifier settle at the code on `trim` (5 us is ample), measure
+   and set `cmp_high` (1 when the amplitude is above the target).
+3. Raise `cmp_valid` at any phase of `clk` and hold it for at least 6 clock
+   periods with `cmp_high` steady. The logic samples `cmp_high` on the
+   fourth or fifth clock edge after the rise and puts the next trial code
+   on `trim` by then.
+4. Drop `cmp_valid` for at least 6 clock periods before its next rise, and
+   measure the new code from the moment it dropped.
+5. After the fourth comparison `busy` falls and `done` rises. `trim` holds
+   the result until the next `start` or reset.
+
+A pulse or gap of `cmp_valid` narrower than one clock period is ignored,
+and a `start` during a search restarts it. `start` must not be given within
+6 clock periods of a rise of `cmp_valid`.
 
 ## Drawn stages
 
@@ -100,19 +138,23 @@ The pictures are drawn by `doc/plot_layout.py` (`make pictures`).
 | View | Where |
 |---|---|
 | Schematic | `cells/`, one hand-written ngspice subcircuit a block; `cells/chala.spice` is the top cell |
-| Layout script | `layout/chala_stages.tcl` for both gain stages; the other blocks are not drawn yet |
+| Layout script | `layout/chala_stages.tcl` for both gain stages; the other blocks are not drawn |
 | Extracted netlist | made by signoff from the layout in every run, under `build/signoff/NAME/netlists/` |
-| Benches | `benches/`, plain ngspice decks and `measure.py` |
-| Model, trim logic, flow | not built yet (listed in `signoff/pending`) |
+| Real-number model | `model/chala_model.sv`, with its parameters made afresh from block runs at each corner by `benches/blocks.sp` |
+| RTL | `rtl/chala_trim.sv`, the trim search; its testbench, the tester model and the bench script in `rtl/` |
+| Flow | `flow/`, the stock OpenROAD flow on `chala_trim` for sky130hd (`make flow`) |
+| Benches | `benches/`, plain ngspice decks, the model, trim and bit-error benches, and `measure.py` |
+| Datasheet | `doc/datasheet.rst`, with its curves in `doc/plots/` |
 
 ## Sign-off
 
 The project needs `signoff`, installed on the machine, with ngspice 45,
-Magic and Netgen and the SKY130 kit under `$PDK_ROOT`. `signoff run`
-judges every row of the specification at every corner and prints a verdict
-on its last line. Only a last line of SIGNOFF PASS is signed off. A run
-that ends in SIGNOFF OPEN has every failure listed in `signoff/pending` and
-is not signed off.
+Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `signoff
+run` judges every row of the specification at every corner and prints a
+verdict on its last line. Only a last line of SIGNOFF PASS is signed off. A
+run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`
+and is not signed off.
 
 Draw the stages, then run the benches, DRC and LVS through signoff on
 every configuration in `signoff/` (`chala`, `chala_stage1`, `chala_stage2`):
@@ -120,8 +162,10 @@ every configuration in `signoff/` (`chala`, `chala_stage1`, `chala_stage2`):
     make layout
     make signoff
 
-Run the project's own tests (the burst, loop and start-up measurements and
-the crossings record):
+Run the project's own tests (the measurements, the block-run fits, the
+bench scripts' failure paths, the flow report reader, the datasheet
+generators and the crossings record). The first run makes a venv under
+`build/venv` with matplotlib from PyPI:
 
     make test
 
@@ -133,21 +177,30 @@ CORNER=ss_cold`. Outside CI, `make gmid` prints gm/ID of the bias unit and
 every cell pair and gm*R of stage 1's last cell at every corner on the
 schematic, `make gain-sigma` the midband gain's spread over 30 mismatch
 samples at code 8, `make crossings` each block's shortest bench at the
-crossings into the crossings record, and `make pictures` the layout
-pictures.
+crossings into the crossings record, `make ber` the model's bit errors
+against input amplitude, `make plots` the datasheet's curves,
+`make characteristics` the datasheet's tables from the last whole run, and
+`make pictures` the layout pictures.
 
-Each configuration plants its own fault as a patch to a copy: `chala` a
-start-up clear device drawn at cascode size (caught by `bias_startup`),
-`chala_stage1` its pairs' gate straps left uncrossed in the layout script
-and its feedback drains swapped in the netlist (both caught by LVS).
+Each configuration plants its own faults as patches to a copy. In `chala`,
+a start-up clear device drawn at cascode size (caught by `bias_startup`),
+the input cell's pole capacitors placed from the high-pass tile (caught by
+`input_pole_ratio`, a figure of the model's block runs), and the trim logic
+taking `cmp_valid`'s level instead of its edge (caught by `logic_bench`).
+In `chala_stage1`, its pairs' gate straps left uncrossed in the layout
+script and its feedback drains swapped in the netlist (both caught by
+LVS).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a block, and `cells/wires/` with the estimated wire loads of the blocks not yet drawn |
+| `cells/` | one subcircuit a block, and `cells/wires/` with the estimated wire loads of the blocks not drawn |
 | `layout/` | the Magic script that draws both gain stages |
-| `benches/` | the ngspice decks (`ac`, `burst`, `offset`, `loops`, `startup`, `noise`, `stage`, `gmid`), their shared drive and fixture, `measure.py`, and the crossings plan and its record writer |
+| `model/` | the real-number model |
+| `rtl/` | the trim logic, its testbench, the tester model and the bench script |
+| `flow/` | the flow configuration, constraints, corner report and figure reader for `chala_trim` |
+| `benches/` | the ngspice decks (`ac`, `burst`, `offset`, `loops`, `startup`, `noise`, `stage`, `gmid`), the block runs and the model, trim and bit-error benches, their shared drive and fixtures, `measure.py`, and the crossings plan and its record writer |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
-| `tests/` | tests of `measure.py` and of the crossings writer, and the planted faults |
-| `doc/` | the design review, the design notes, the crossings record, the layout pictures and their generator |
+| `tests/` | the project's own tests, typed-in report excerpts in `tests/cases/`, and the planted faults |
+| `doc/` | the datasheet and its curves, tables and their generators, the design review, the design notes, the crossings record, the layout pictures and their generator |
