@@ -68,7 +68,7 @@ def table(config, values_path):
             lines.append((row["name"], limit_text(row), "", "", "", "",
                           row.get("unit", ""), "not measured"))
             continue
-        typical = [value for where, value in found if where.split()[0] == "tt"]
+        typical = [value for where, value in found if where.split()[0].rstrip(",") == "tt"]
         low = min(found, key=lambda item: item[1])
         high = max(found, key=lambda item: item[1])
         lines.append((row["name"] + (" (stretch)" if row.get("stretch") else ""),

@@ -1,0 +1,227 @@
+Chala limiting amplifier
+========================
+
+Chala is a limiting amplifier hard macro on SKY130 for the on-off-keyed
+wake-up receiver of a sensor chip. It takes a DC-blocked differential
+baseband from a 10 kohm source, gives 30 dB of gain from about 40 kHz to
+4 MHz after trim, and drives the chip's slicer with a differential swing
+limited near 170 mVpk. It runs from 1.62 to 1.98 V and from -40 to 125 C on
+about 35 uA. The gain is trimmed once on the tester by a 4-bit search,
+``chala_trim``, which is synthesised with the chip's logic.
+
+Every figure below names the run that made it and says whether it comes
+from the extracted layout, the schematic or the real-number model. In runs
+called "extracted", both gain stages are simulated from their Magic
+extraction, and the bias, the input cell and the offset loop are
+schematics with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold
+and ss_hot (1.62 V, -40 and 125 C, high R and C) and ff_cold and ff_hot
+(1.98 V, -40 and 125 C, low R and C).
+
+Block diagram
+-------------
+
+::
+
+   inp/inn --[high-pass]--[input cell, 5 dB]--+--[stage 1, 13 dB]--[stage 2, 12 dB]--+-- outp/outn
+                           ^ trim3..trim0     |   3 cells + feedback  3 cells + feedback |
+                                              +<-------[offset loop: RC low-pass + pair]-+
+   bias: beta multiplier (K = 8, res_high_po) with start-up --> vbn, vbc to every tail, vcmi
+
+   tester --clk, start, cmp_valid, cmp_high--> chala_trim --trim[3:0]--> trim3..trim0
+                                                          --busy, done--> tester
+
+The high-pass filter (10 pF and 1 Mohm per side) sets the input common
+mode from the bias. Each gain stage is three resistively loaded NMOS pairs
+closed into a third-order loop by a feedback pair, with a loop gain near
+1.5. Stage 2's cell poles sit at twice stage 1's and the input cell's pole
+just below stage 1's, so the peaks and droops fill each other. The offset
+loop returns the output's DC to the input cell's loads through a 94 us
+low-pass. Every tail mirrors the multiplier's unit current, so each gm*R
+is a ratio of res_high_po resistors and the gain tracks over process and
+temperature. The trim pins switch four binary legs of the input cell's
+tail, from 0.70 to 1.30 of nominal.
+
+Pins
+----
+
+Analog macro ``chala``:
+
+==========  =========  ======  =========================================  =================================
+Pin         Direction  Domain  Level                                      Function
+==========  =========  ======  =========================================  =================================
+vdd         supply     vdd     1.62 to 1.98 V                             supply, about 35 uA
+vss         supply     vss     0 V                                        ground and substrate
+inp, inn    input      vdd     AC-coupled, 40 to 400 mVpp differential    baseband input, DC-blocked inside
+outp, outn  output     vdd     vdd - 90 mV common mode, 170 mVpk limited  to the slicer, 200 fF each
+trim3..0    input      vdd     1.8 V CMOS, static                         gain trim code, trim3 the MSB
+==========  =========  ======  =========================================  =================================
+
+Trim logic ``chala_trim`` (sky130_fd_sc_hd, vccd1 domain):
+
+=========  =========  ====================================================================
+Pin        Direction  Function
+=========  =========  ====================================================================
+clk        input      tester clock, 10 MHz
+rst_n      input      asynchronous reset, active low; trim goes to 1000, busy and done low
+start      input      a rising edge starts (or restarts) the search at the MSB
+cmp_valid  input      tester's comparison is ready; synchronised, one comparison a rise
+cmp_high   input      1 when the output amplitude is above the target
+trim[3:0]  output     trim code to the macro's trim3..trim0
+busy       output     high during the search
+done       output     high once the code is final, until the next start or reset
+=========  =========  ====================================================================
+
+Operating conditions
+--------------------
+
+==============================  ====  ====  ====  ====
+Parameter                       Min   Typ   Max   Unit
+==============================  ====  ====  ====  ====
+Supply                          1.62  1.80  1.98  V
+Temperature                     -40   27    125   C
+Source impedance, differential  ..    10    ..    kohm
+Load on each output             ..    200   ..    fF
+Trim clock                      ..    ..    10    MHz
+==============================  ====  ====  ====  ====
+
+Electrical characteristics
+--------------------------
+
+The tables are written by ``doc/characteristics.py`` (``make
+characteristics``) from the whole sign-off run of each configuration. Min
+and max are taken over the five corners, trim codes 0 and 15 where a row
+runs at both, and the mismatch samples where a row has them. The gain row
+takes the code that the trim search chose at each corner, and
+``trimmed_gain`` 8 mismatch samples at each process.
+
+.. include:: characteristics_chala.rst
+
+The drawn gain stages, each in its own configuration with DRC, LVS and its
+stage bench on the extraction:
+
+.. include:: characteristics_stages.rst
+
+Trim
+----
+
+The search runs on the tester at 1.8 V and 27 C. The tester drives a
+2 mVpp differential tone at 450 kHz, measures the output amplitude at the
+present code, and tells ``chala_trim`` whether it lies above the target
+of 30.2 dB. For each bit from the MSB the logic sets the bit, takes one
+comparison and clears the bit when the amplitude was high, so it ends on
+the highest code whose gain lies at or below the target. The target sits
+half a code step above 30 dB, which centres the error within about
++-0.15 dB.
+
+Handshake for the tester:
+
+#. Release ``rst_n``, then raise ``start``. The logic raises ``busy`` and
+   puts 1000 on ``trim``.
+#. Wait for the amplifier to settle at the code on ``trim`` (5 us is
+   ample), measure, and set ``cmp_high``.
+#. Raise ``cmp_valid`` at any phase of ``clk`` and hold it for at least
+   6 clock periods with ``cmp_high`` steady. The logic samples
+   ``cmp_high`` on the fourth or fifth clock edge after the rise and puts
+   the next trial code on ``trim`` by then.
+#. Drop ``cmp_valid`` for at least 6 clock periods, then measure the new
+   code from that point.
+#. After the fourth comparison ``busy`` falls and ``done`` rises. The code
+   on ``trim`` is final and is held until the next ``start`` or reset.
+
+A pulse or gap of ``cmp_valid`` narrower than one clock period is ignored.
+``start`` must not be given within 6 clock periods of a rise of
+``cmp_valid``. A ``start`` during a search restarts it from the MSB.
+
+The trim bench repeats this on every corner and sample: it reads the
+sample's own model at 1.8 V and 27 C from one ngspice session, runs the
+search in Icarus against that model with the tester's comparison, and
+replays the chosen code on the same sample's transistors. Over 8 samples
+at each of tt, ss and ff the gain after trim is 29.81 to 30.21 dB at
+1.8 V and 27 C, and the chosen code is at most one code from the code
+nearest 30 dB on the transistors (``signoff sim signoff/chala.toml trim``,
+2026-12-22, extracted). The model's gain at the chosen code lies within
+-0.08 to +0.12 dB of the transistors'. At the corners' own supply and
+temperature the trimmed gain runs from 28.17 dB (ss_cold) to 31.64 dB
+(ff_hot), and 28.27 dB at ff, -40 C and 1.62 V.
+
+The logic was taken through the stock OpenROAD flow for sky130hd at the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 %
+derate and a 10 MHz clock (``bash flow/run.sh``): 63 cells and 17
+flip-flops on an 80 x 80 um die, worst setup slack 78.0 ns, worst hold
+slack 0.21 ns, and no route violations.
+
+Model
+-----
+
+``model/chala_model.sv`` is a real-number model of the whole amplifier for
+Icarus. Each cell is a tanh-limited pair with one RC pole, the two stage
+loops and the offset loop are closed as in the circuit, and the trim
+scales the input cell's tail. Its parameters come from block runs of the
+whole circuit at each corner. Against the extracted transistors of the
+same run (``signoff sim signoff/chala.toml model``, 2026-12-22):
+
+=======  ===================  ===================  =================  ==================
+Corner   Upper edge, model    Upper edge,          Gain at 450 kHz,   Limited swing,
+         (MHz)                extracted (MHz)      model error (dB)   model / extracted
+=======  ===================  ===================  =================  ==================
+tt       4.09                 4.21                 -0.11              170 / 170 mVpk
+ss_cold  3.21                 3.29                 -0.09              135 / 136 mVpk
+ss_hot   3.18                 3.25                 -0.11              218 / 217 mVpk
+ff_cold  5.18                 5.38                 -0.10              142 / 142 mVpk
+ff_hot   5.15                 5.31                 -0.12              227 / 225 mVpk
+=======  ===================  ===================  =================  ==================
+
+Area
+----
+
+Both gain stages are drawn. The rest is estimated from its devices' own
+area, times 1.2 for the MIM arrays and times 3 for transistors and
+resistors, which is about what the drawn stages needed for their small
+devices.
+
+============  ==========  ====================================================
+Block         Area (um2)  Source
+============  ==========  ====================================================
+chala_stage1  5166        drawn, ``chala_stage1.area_um2`` (signoff run)
+chala_stage2  5996        drawn, ``chala_stage2.area_um2`` (signoff run)
+chala_input   15900       estimate, 20 pF of MIM for the high-pass
+chala_dcoc    19600       estimate, 18.8 pF of MIM and 4.7 Mohm of res_high_po
+chala_bias    8600        estimate
+total         55000       estimate, about 60000 with the top-level wiring
+============  ==========  ====================================================
+
+Curves
+------
+
+The plots are drawn by ``doc/plots.py`` (``make plots``, outside CI) from
+the runs that the make target makes, each named below.
+
+.. figure:: plots/gain.png
+
+   Gain against frequency at code 8 at each corner, with the stages
+   extracted (solid) and on the schematic (dashed).
+   ``signoff sim signoff/chala.toml ac --at trim_code=8 --samples 0``, with
+   and without ``--schematic``.
+
+.. figure:: plots/burst.png
+
+   Output of the 500 kb/s 1010 bursts at 40 and 400 mVpp, tt, code 8,
+   extracted. ``signoff sim signoff/chala.toml burst --corner tt --at
+   trim_code=8``.
+
+.. figure:: plots/trim.png
+
+   Gain against trim code at 1.8 V and 27 C for each process, extracted,
+   from the trim bench's replay. ``signoff sim signoff/chala.toml trim
+   --samples 0``.
+
+.. figure:: plots/offset.png
+
+   Output offset of 30 mismatch samples at each corner, code 8,
+   extracted. ``signoff sim signoff/chala.toml offset``.
+
+.. figure:: plots/errors.png
+
+   Bit errors against input amplitude over a long pseudo-random Manchester
+   record at 500 kb/s, on the model with tt parameters and the circuit's
+   input noise added. ``make ber``.
