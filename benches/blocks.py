@@ -1,24 +1,23 @@
 """Block runs of the whole circuit in ngspice, reduced to the model's parameters."""
 
-import cmath
 import math
 import os
 import re
 import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MIDBAND = 450e3
 
-# mirror tree, in bias units (the multiplier's unit current)
+# mirror tree: the input cell's tail as a share of nominal, and each
+# stage's cell and feedback tails in bias units
 TRIM_BASE = 0.70
 TRIM_STEP = 0.04
-INPUT_UNITS = 4.0
-STAGE1_UNITS = (3.0, 3.0, 3.0)
-STAGE1_FEEDBACK_UNITS = 0.4
-STAGE2_UNITS = (4.0, 4.0, 4.0)
-STAGE2_FEEDBACK_UNITS = 0.6
-OFFSET_UNITS = 2.25
-BIAS_UNITS = 7.0
+STAGE1_UNITS = (3.0, 0.4)
+STAGE2_UNITS = (4.0, 0.6)
 
 # nets of every wrdata file of the sweeps, in order
 NETS = ("source", "gate", "input", "s1_node1", "s1_node2", "s1_out", "s1_feedback",
@@ -28,6 +27,35 @@ CODE_NETS = ("source", "gate", "input", "filter", "output")
 
 class BlockError(Exception):
     pass
+
+
+def environment(name):
+    """A setting that signoff gives every command bench."""
+    value = os.environ.get(name, "")
+    if not value:
+        raise BlockError(f"{name} is not set")
+    return value
+
+
+def run_icarus(folder, params, sources, names, options=()):
+    """The model's parameters written beside a testbench, compiled and run in Icarus.
+
+    Returns the figures that the run printed as 'name = number'.
+    """
+    folder = os.path.abspath(folder)
+    write_parameters(os.path.join(folder, "model_parameters.svh"), params)
+    binary = os.path.join(folder, "icarus.vvp")
+    result = subprocess.run(["iverilog", "-g2012", *options, "-I", folder, "-o", binary]
+                            + [os.path.join(ROOT, source) for source in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BlockError(f"iverilog failed: {result.stdout}{result.stderr}".strip())
+    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "icarus.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BlockError(f"the Icarus run failed: {result.stdout.strip()[-200:]}")
+    return echoed(result.stdout, names)
 
 
 def input_tail(code):
@@ -89,32 +117,12 @@ def echoed(text, names):
 
 
 def read_complex(path, names):
-    """A wrdata file of complex vectors: frequency, real, imaginary for each."""
-    if not os.path.isfile(path):
-        raise BlockError(f"{path}: no such file")
-    frequency = []
-    columns = {name: [] for name in names}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3 * len(names):
-                raise BlockError(f"{path}:{number}: {len(fields)} fields, expected {3 * len(names)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise BlockError(f"{path}:{number}: not a number")
-            if not all(math.isfinite(value) for value in values):
-                raise BlockError(f"{path}:{number}: nan or inf")
-            frequency.append(values[0])
-            for index, name in enumerate(names):
-                columns[name].append(complex(values[3 * index + 1], values[3 * index + 2]))
-    if not frequency:
-        raise BlockError(f"{path}: empty")
-    if any(b <= a for a, b in zip(frequency, frequency[1:])):
-        raise BlockError(f"{path}: frequency does not rise")
-    return frequency, columns
+    """A wrdata file of complex vectors, by name."""
+    try:
+        frequency, values = measure.read_complex(path, len(names), least=1)
+    except measure.MeasureError as error:
+        raise BlockError(str(error))
+    return frequency, dict(zip(names, values))
 
 
 def read_trace(path):
@@ -255,19 +263,13 @@ def fit(folder, text):
     per_code = 2 * (drops["in_drop_15"] - drops["in_drop_0"]) / (input_tail(15) - input_tail(0))
     params["IN_SWING"] = per_code * input_tail(8)
     params["OFFSET_SWING"] = 2 * drops["in_drop_8"] - params["IN_SWING"]
-    for stage, cells, feedback_units in (("S1", STAGE1_UNITS, STAGE1_FEEDBACK_UNITS),
-                                         ("S2", STAGE2_UNITS, STAGE2_FEEDBACK_UNITS)):
+    for stage, (cell_units, feedback_units) in (("S1", STAGE1_UNITS), ("S2", STAGE2_UNITS)):
         prefix = stage.lower()
-        share = cells[0] / (cells[0] + feedback_units)
+        share = cell_units / (cell_units + feedback_units)
         params[f"{stage}_SWING1"] = 2 * drops[f"{prefix}_drop1"] * share
         params[f"{stage}_FB_SWING"] = 2 * drops[f"{prefix}_drop1"] * (1 - share)
         params[f"{stage}_SWING2"] = 2 * drops[f"{prefix}_drop2"]
         params[f"{stage}_SWING3"] = 2 * drops[f"{prefix}_drop3"]
-
-    # bias unit, from the supply current and the mirror tree
-    units = (BIAS_UNITS + INPUT_UNITS * input_tail(8) + sum(STAGE1_UNITS) + STAGE1_FEEDBACK_UNITS
-             + sum(STAGE2_UNITS) + STAGE2_FEEDBACK_UNITS + OFFSET_UNITS)
-    params["UNIT_A"] = drops["idd_ua"] * 1e-6 / units
 
     for name, value in params.items():
         if not math.isfinite(value) or value <= 0:

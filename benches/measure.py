@@ -235,31 +235,39 @@ def startup_figures(paths):
     return figures
 
 
-def read_loop(path):
-    """Read a wrdata file of one complex vector: frequency, real, imaginary."""
+def read_complex(path, vectors, least=10):
+    """Read a wrdata file of complex vectors: frequency, real, imaginary for each."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    frequency, loop = [], []
+    frequency = []
+    values = [[] for _ in range(vectors)]
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 3:
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 3")
+            if len(fields) != 3 * vectors:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {3 * vectors}")
             try:
-                f, real, imaginary = (float(field) for field in fields)
+                numbers = [float(field) for field in fields]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number")
-            if any(math.isnan(x) or math.isinf(x) for x in (f, real, imaginary)):
+            if any(math.isnan(x) or math.isinf(x) for x in numbers):
                 raise MeasureError(f"{path}:{number}: nan or inf")
-            frequency.append(f)
-            loop.append(complex(real, imaginary))
-    if len(frequency) < 10:
+            frequency.append(numbers[0])
+            for index in range(vectors):
+                values[index].append(complex(numbers[3 * index + 1], numbers[3 * index + 2]))
+    if len(frequency) < least:
         raise MeasureError(f"{path}: only {len(frequency)} points")
     if any(b <= a for a, b in zip(frequency, frequency[1:])):
         raise MeasureError(f"{path}: frequency does not rise")
-    return frequency, loop
+    return frequency, values
+
+
+def read_loop(path):
+    """Read a wrdata file of one complex vector: frequency, real, imaginary."""
+    frequency, values = read_complex(path, 1)
+    return frequency, values[0]
 
 
 def margins(frequency, loop, reference):

@@ -1,49 +1,25 @@
 """Model bench: block runs at the corner, the model against the transistors."""
 
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise blocks.BlockError(f"{name} is not set")
-    return value
-
-
 def run_model(folder, params, step_ns=0.5):
-    """Compile and run the model bench, and read its three figures."""
-    blocks.write_parameters(os.path.join(folder, "model_parameters.svh"), params)
-    folder = os.path.abspath(folder)
-    binary = os.path.join(folder, "model.vvp")
-    compile_log = os.path.join(folder, "iverilog.log")
-    with open(compile_log, "w") as handle:
-        result = subprocess.run(
-            ["iverilog", "-g2012", f"-Pmodel_tb.STEP_NS={step_ns}", "-I", folder, "-o", binary,
-             os.path.join(blocks.ROOT, "model", "chala_model.sv"),
-             os.path.join(blocks.ROOT, "benches", "model_tb.sv")],
-            stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise blocks.BlockError(f"iverilog failed, see {compile_log}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "vvp.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise blocks.BlockError(f"the model run failed: {result.stdout.strip()[-200:]}")
-    return blocks.echoed(result.stdout, ["gain_db", "fh_mhz", "swing_mv"])
+    """The model bench in Icarus, and its three figures."""
+    return blocks.run_icarus(folder, params, ["model/chala_model.sv", "benches/model_tb.sv"],
+                             ["gain_db", "fh_mhz", "swing_mv"],
+                             [f"-Pmodel_tb.STEP_NS={step_ns}"])
 
 
 def main():
-    folder = environment("SIGNOFF_DIR")
-    params, transistors = blocks.extract(folder, environment("SIGNOFF_HEADER"),
-                                         environment("SIGNOFF_NETLIST"),
-                                         float(environment("SIGNOFF_VDD")),
-                                         float(environment("SIGNOFF_TEMP")))
+    folder = blocks.environment("SIGNOFF_DIR")
+    params, transistors = blocks.extract(folder, blocks.environment("SIGNOFF_HEADER"),
+                                         blocks.environment("SIGNOFF_NETLIST"),
+                                         float(blocks.environment("SIGNOFF_VDD")),
+                                         float(blocks.environment("SIGNOFF_TEMP")))
     model = run_model(folder, params)
 
     print(f"fh_error_pct = {abs(model['fh_mhz'] / transistors['fh_mhz'] - 1) * 100:.4f}")

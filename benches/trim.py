@@ -1,7 +1,6 @@
 """Trim bench: the search against this sample's model, replayed on its transistors."""
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -12,42 +11,23 @@ ROOM_TEMP = 27
 AIM_DB = 30.0
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise blocks.BlockError(f"{name} is not set")
-    return value
-
-
 def run_search(folder, params):
     """chala_trim against the model with the tester's comparison, in Icarus."""
-    folder = os.path.abspath(folder)
-    blocks.write_parameters(os.path.join(folder, "model_parameters.svh"), params)
-    binary = os.path.join(folder, "trim.vvp")
-    sources = [os.path.join(blocks.ROOT, path) for path in
-               ("model/chala_model.sv", "rtl/chala_trim.sv", "rtl/tb/chala_tester.sv",
-                "benches/trim_tb.sv")]
-    result = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + sources,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise blocks.BlockError(f"iverilog failed: {result.stdout}{result.stderr}".strip())
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "search.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise blocks.BlockError(f"the search failed: {result.stdout.strip()[-200:]}")
-    found = blocks.echoed(result.stdout, ["code", "comparisons", "model_gain_db"])
+    found = blocks.run_icarus(folder, params,
+                              ["model/chala_model.sv", "rtl/chala_trim.sv", "rtl/tb/chala_tester.sv",
+                               "benches/trim_tb.sv"],
+                              ["code", "comparisons", "model_gain_db"])
     if found["comparisons"] != 4:
         raise blocks.BlockError(f"the search took {found['comparisons']:g} comparisons, not 4")
     return int(found["code"]), found["model_gain_db"]
 
 
 def main():
-    folder = environment("SIGNOFF_DIR")
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    corner_vdd = float(environment("SIGNOFF_VDD"))
-    corner_temp = float(environment("SIGNOFF_TEMP"))
+    folder = blocks.environment("SIGNOFF_DIR")
+    header = blocks.environment("SIGNOFF_HEADER")
+    netlist = blocks.environment("SIGNOFF_NETLIST")
+    corner_vdd = float(blocks.environment("SIGNOFF_VDD"))
+    corner_temp = float(blocks.environment("SIGNOFF_TEMP"))
 
     # this sample's model at 1.8 V and 27 C (design review R1)
     room = os.path.join(folder, "room")

@@ -12,8 +12,6 @@ module chala_model #(
   parameter real STEP_NS = 0.5,
 
   // defaults are the design's own figures; benches override them
-  parameter real UNIT_A = 1.0e-6,
-
   parameter real HP_GAIN = 0.98,
   parameter real HP_POLE_HZ = 16.0e3,
 
@@ -77,14 +75,13 @@ module chala_model #(
     input_tail = 0.70 + 0.04 * code;
   endfunction
 
-  real input_gain, input_swing, supply_current;
+  real input_gain, input_swing;
   logic [3:0] applied_trim = 4'bxxxx;
 
   task automatic apply_trim;
     applied_trim = trim;
     input_gain = IN_GAIN * (input_tail(trim) / input_tail(4'd8)) ** IN_ALPHA;
     input_swing = IN_SWING * input_tail(trim) / input_tail(4'd8);
-    supply_current = UNIT_A * (7.0 + 4.0 * input_tail(trim) + 3 * 3.0 + 0.4 + 3 * 4.0 + 0.6 + 2.25);
   endtask
 
   // states

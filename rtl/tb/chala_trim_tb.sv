@@ -13,8 +13,8 @@ module chala_trim_tb;
   logic       start = 1'b0;
   logic       cmp_valid, cmp_high, busy, done;
   logic [3:0] trim, model_trim;
-  // The model holds code 8 until the first reset is released, because an unknown
-  // code would leave NaN in its states for good.
+  // The model sees code 8 until the first reset is released, and a forced code
+  // while the bench measures its gain at every code.
   logic [3:0] forced_code = 4'b1000;
   logic       forced = 1'b1;
   real        vin, vout, gain_db;
