@@ -39,10 +39,10 @@ XM1 outn gp tail vss sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 p
 XM2 outp gn tail vss sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * loads and pole capacitors
-XRL1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=41.6 $ 42 kohm, gain 2.03 at gm/ID 24, centres the trim range
-XRL2 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=41.6
-XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=21.75 L=21.75 $ brings each output to 1.10 pF, pole at 3.4 MHz
-XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=21.75 L=21.75
+XRL1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=38.8 $ 39 kohm, centres the trim range on the stages' gains
+XRL2 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=38.8
+XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ brings each output to 1.15 pF, pole at 3.4 MHz
+XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
 
 * base tail leg, 0.70 of nominal
 XMTB lob vbn vss vss sky130_fd_pr__nfet_01v8 W=22.1 L=4 ad=6.409 as=6.409 pd=44.78 ps=44.78 $ 2.80 uA, 1% under the W rule for the wide-device excess

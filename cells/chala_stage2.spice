@@ -6,12 +6,14 @@
 * Every device is written as drawn: each pair side is two units of its
 * common-centroid array, and the tails and cascodes are made of the bias
 * diode's own unit, so that schematic and layout carry the same currents.
+* Cell pairs in isolated p-wells on their sources, the feedback pair on
+* vss, as in stage 1.
 
 * cell 1
-XS2M1PA s2_out1n inp s2_src1 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28 $ two units a side, gm/ID 24 at 2 uA
-XS2M1PB s2_out1n inp s2_src1 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28
-XS2M1NA s2_out1p inn s2_src1 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28 $ two units a side, gm/ID 24 at 2 uA
-XS2M1NB s2_out1p inn s2_src1 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28
+XS2M1PA s2_out1n inp s2_src1 s2_src1 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
+XS2M1PB s2_out1n inp s2_src1 s2_src1 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28
+XS2M1NA s2_out1p inn s2_src1 s2_src1 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
+XS2M1NB s2_out1p inn s2_src1 s2_src1 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28
 XS2K1A s2_src1 vbc s2_tail1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XS2K1B s2_src1 vbc s2_tail1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2K1C s2_src1 vbc s2_tail1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -20,16 +22,16 @@ XS2T1A s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=1
 XS2T1B s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T1C s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T1D s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2R1P vdd s2_out1p vss sky130_fd_pr__res_high_po_0p35 l=43.4 $ 44 kohm, cell gain 2.12 at gm/ID 24
-XS2R1N vdd s2_out1n vss sky130_fd_pr__res_high_po_0p35 l=43.4 $ 44 kohm, cell gain 2.12 at gm/ID 24
-XS2C1A s2_out1p s2_out1n sky130_fd_pr__cap_mim_m3_1 W=6.25 L=6.25 $ 8 MHz pole, with the cell 2 gates and wiring
-XS2C1B s2_out1n s2_out1p sky130_fd_pr__cap_mim_m3_1 W=6.25 L=6.25 $ second half, plates swapped
+XS2R1P vdd s2_out1p vss sky130_fd_pr__res_high_po_0p35 l=46.87 $ 47.5 kohm, stage gain 12 dB with the pairs' bodies on their sources
+XS2R1N vdd s2_out1n vss sky130_fd_pr__res_high_po_0p35 l=46.87 $ 47.5 kohm, stage gain 12 dB with the pairs' bodies on their sources
+XS2C1A s2_out1p s2_out1n sky130_fd_pr__cap_mim_m3_1 W=6.01 L=6.01 $ 8 MHz pole, with the cell 2 gates and wiring
+XS2C1B s2_out1n s2_out1p sky130_fd_pr__cap_mim_m3_1 W=6.01 L=6.01 $ second half, plates swapped
 
 * cell 2
-XS2M2PA s2_out2n s2_out1p s2_src2 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28 $ two units a side, gm/ID 24 at 2 uA
-XS2M2PB s2_out2n s2_out1p s2_src2 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28
-XS2M2NA s2_out2p s2_out1n s2_src2 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28 $ two units a side, gm/ID 24 at 2 uA
-XS2M2NB s2_out2p s2_out1n s2_src2 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28
+XS2M2PA s2_out2n s2_out1p s2_src2 s2_src2 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
+XS2M2PB s2_out2n s2_out1p s2_src2 s2_src2 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28
+XS2M2NA s2_out2p s2_out1n s2_src2 s2_src2 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
+XS2M2NB s2_out2p s2_out1n s2_src2 s2_src2 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28
 XS2K2A s2_src2 vbc s2_tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XS2K2B s2_src2 vbc s2_tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2K2C s2_src2 vbc s2_tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -38,16 +40,16 @@ XS2T2A s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=1
 XS2T2B s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T2C s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T2D s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2R2P vdd s2_out2p vss sky130_fd_pr__res_high_po_0p35 l=43.4 $ 44 kohm, cell gain 2.12 at gm/ID 24
-XS2R2N vdd s2_out2n vss sky130_fd_pr__res_high_po_0p35 l=43.4 $ 44 kohm, cell gain 2.12 at gm/ID 24
-XS2C2A s2_out2p s2_out2n sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35 $ 8 MHz pole, with the cell 3 gates and wiring
-XS2C2B s2_out2n s2_out2p sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35 $ second half, plates swapped
+XS2R2P vdd s2_out2p vss sky130_fd_pr__res_high_po_0p35 l=46.87 $ 47.5 kohm, stage gain 12 dB with the pairs' bodies on their sources
+XS2R2N vdd s2_out2n vss sky130_fd_pr__res_high_po_0p35 l=46.87 $ 47.5 kohm, stage gain 12 dB with the pairs' bodies on their sources
+XS2C2A s2_out2p s2_out2n sky130_fd_pr__cap_mim_m3_1 W=6.11 L=6.11 $ 8 MHz pole, with the cell 3 gates and wiring
+XS2C2B s2_out2n s2_out2p sky130_fd_pr__cap_mim_m3_1 W=6.11 L=6.11 $ second half, plates swapped
 
 * cell 3
-XS2M3PA outn s2_out2p s2_src3 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28 $ two units a side, gm/ID 24 at 2 uA
-XS2M3PB outn s2_out2p s2_src3 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28
-XS2M3NA outp s2_out2n s2_src3 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28 $ two units a side, gm/ID 24 at 2 uA
-XS2M3NB outp s2_out2n s2_src3 vss sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.711 as=2.711 pd=19.28 ps=19.28
+XS2M3PA outn s2_out2p s2_src3 s2_src3 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
+XS2M3PB outn s2_out2p s2_src3 s2_src3 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28
+XS2M3NA outp s2_out2n s2_src3 s2_src3 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
+XS2M3NB outp s2_out2n s2_src3 s2_src3 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28
 XS2K3A s2_src3 vbc s2_tail3 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XS2K3B s2_src3 vbc s2_tail3 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2K3C s2_src3 vbc s2_tail3 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -56,21 +58,21 @@ XS2T3A s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=1
 XS2T3B s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T3C s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T3D s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2R3P vdd outp vss sky130_fd_pr__res_high_po_0p35 l=43.4 $ 44 kohm, cell gain 2.12 at gm/ID 24
-XS2R3N vdd outn vss sky130_fd_pr__res_high_po_0p35 l=43.4 $ 44 kohm, cell gain 2.12 at gm/ID 24
-XS2C3A outp outn sky130_fd_pr__cap_mim_m3_1 W=3.65 L=3.65 $ 8 MHz pole, with the output and DCOC load
-XS2C3B outn outp sky130_fd_pr__cap_mim_m3_1 W=3.65 L=3.65 $ second half, plates swapped
+XS2R3P vdd outp vss sky130_fd_pr__res_high_po_0p35 l=46.87 $ 47.5 kohm, stage gain 12 dB with the pairs' bodies on their sources
+XS2R3N vdd outn vss sky130_fd_pr__res_high_po_0p35 l=46.87 $ 47.5 kohm, stage gain 12 dB with the pairs' bodies on their sources
+XS2C3A outp outn sky130_fd_pr__cap_mim_m3_1 W=3.51 L=3.51 $ 8 MHz pole, with the output and DCOC load
+XS2C3B outn outp sky130_fd_pr__cap_mim_m3_1 W=3.51 L=3.51 $ second half, plates swapped
 
 * feedback pair into the cell 1 loads
 * At L=1 this pair's gm/ID moved 18 % more than the cells' between ss_cold
 * and ff_hot. At L=2 and the cells' current density it follows them.
 * Its tail mirror is two L=4 devices in series, because a single L=4 device narrow
 * enough for this current falls up to 8 percent short of 8 um per uA over the corners.
-XS2FPA s2_out1p fbp s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.8 L=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ two units a side, 0.3 uA at the cell pairs' density
-XS2FPB s2_out1p fbp s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.8 L=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XS2FNA s2_out1n fbn s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.8 L=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ two units a side, 0.3 uA at the cell pairs' density
-XS2FNB s2_out1n fbn s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.8 L=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XS2KF s2_srcf vbc s2_tailf vss sky130_fd_pr__nfet_01v8 W=9.7 L=1 ad=2.813 as=2.813 pd=19.98 ps=19.98 $ cascode, same W as the mirror
-XS2TFA s2_tailf vbn s2_stackf vss sky130_fd_pr__nfet_01v8 W=9.7 L=4 ad=2.813 as=2.813 pd=19.98 ps=19.98 $ 0.6 uA tail, loop gain 1.4
-XS2TFB s2_stackf vbn vss vss sky130_fd_pr__nfet_01v8 W=9.7 L=4 ad=2.813 as=2.813 pd=19.98 ps=19.98 $ lower half of the stacked mirror
+XS2FPA s2_out1p fbp s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.54 L=2 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ two units a side, 0.27 uA, body on vss
+XS2FPB s2_out1p fbp s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.54 L=2 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+XS2FNA s2_out1n fbn s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.54 L=2 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ two units a side, 0.27 uA, body on vss
+XS2FNB s2_out1n fbn s2_srcf vss sky130_fd_pr__nfet_01v8 W=2.54 L=2 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+XS2KF s2_srcf vbc s2_tailf vss sky130_fd_pr__nfet_01v8 W=8.79 L=1 ad=2.5491 as=2.5491 pd=18.16 ps=18.16 $ cascode, same W as the mirror
+XS2TFA s2_tailf vbn s2_stackf vss sky130_fd_pr__nfet_01v8 W=8.79 L=4 ad=2.5491 as=2.5491 pd=18.16 ps=18.16 $ 0.55 uA tail, loop gain 1.47
+XS2TFB s2_stackf vbn vss vss sky130_fd_pr__nfet_01v8 W=8.79 L=4 ad=2.5491 as=2.5491 pd=18.16 ps=18.16 $ lower half of the stacked mirror
 .ends chala_stage2
