@@ -248,6 +248,73 @@ configuration, where LVS catches it against the drawn stage, and the
 schematic: a start-up clear device drawn at cascode size, which holds the
 kick off from a slow ramp at ss_cold (147.6 us, against the 50 us limit).
 
+Stage gains over temperature
+---------------------------
+
+**The stage gains fell when cold.** With both stages drawn, stage 1 gave
+12.17 dB at ss_cold against 13.31 dB at ff_hot, and stage 2 10.87 against
+12.27 dB, so both missed their 1 dB windows, and the gain after trim ran
+28.17 to 31.64 dB over the corners. The cell pairs sit 0.8 to 1.2 V above
+the substrate, and that voltage follows the supply through the loads. Their
+slope factor falls with it, while the bias unit, whose source is on vss,
+sees no such change, so the pairs' gm/ID over the unit's rose from 1.18
+(ss_cold) to 1.29 (ff_hot). Three attempts aimed at the stage gain rows,
+each run on the schematic with ``ac --schematic --at trim_code=8
+--samples 0`` (stage gains from the inner nets) and ``trim --schematic
+--samples 0`` (gain after the trim at 1.8 V and 27 C, run at the corner):
+
+#. Every pair, cells and feedback, in an isolated p-well with its body on
+   its common source. The stage spreads fell to 0.73 and 0.95 dB, but the
+   gains fell too (12.13 and 11.02 dB at tt), and the trimmed gain still
+   ran 28.86 to 31.11 dB, because the cells and the feedback pair now
+   lose body effect together and the stage's own temperature slope stays.
+#. The same with the bias unit at twice the density (W=7 L=8), so that its
+   gm/ID follows the pairs' inversion level. The gains rose with the
+   current, but the spreads widened to 0.85 and 1.11 dB, and the trim
+   then sat at codes 0 to 2. A unit at half the density (W=28) spread
+   0.75 and 0.96 dB. The unit stays at W=14 L=8.
+#. The cell pairs in isolated p-wells, the feedback pairs left on the
+   substrate. The feedback pair's body effect still grows when hot, so its
+   gm rises where the cells' would raise the stage gain, and the loop cuts
+   the gain back. The stage spreads fell to 0.52 and 0.75 dB. Each stage
+   was then re-centred with its loads (l=64.54 and 46.87, about 7 and 8 %
+   longer), its pole capacitors shrunk by the same ratio, and its feedback
+   tail cut by 9 and 10 % to hold the loop gain near 1.47. The input
+   cell's loads went from 42 to 39 kohm to keep code 8 near 30.7 dB at tt.
+   This is the design kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Stage 1 at tt / ss_cold / ff_hot (dB)
+     - Stage 2 at tt / ss_cold / ff_hot (dB)
+     - Gain after trim at tt / ss_cold / ss_hot / ff_cold / ff_hot (dB)
+   * - Before
+     - 12.78 / 12.16 / 13.31
+     - 11.64 / 10.87 / 12.27
+     - 30.04 / 28.14 / 30.53 / 28.94 / 31.60
+   * - 1, every pair body-tied
+     - 12.13 / 11.74 / 12.47
+     - 11.02 / 10.49 / 11.44
+     - 29.98 / 28.86 / 30.51 / 29.32 / 31.11
+   * - 2, and the unit at twice the density
+     - 13.24 / 12.81 / 13.66
+     - 12.12 / 11.53 / 12.64
+     - 29.93 / 28.84 / 30.36 / 29.05 / 30.77
+   * - 3, cell pairs body-tied, re-centred
+     - 13.07 / 12.87 / 13.24
+     - 12.04 / 11.66 / 12.35
+     - 30.15 / 29.09 / 30.30 / 29.37 / 30.65
+
+Over the five corners the third design's loop gains run 1.33 to 1.54
+(stage 1) and 1.40 to 1.47 (stage 2) on the schematic (``loops
+--schematic``), and the upper edge at ss_hot is 3.47 MHz. What is left of
+the spread is the supply: at tt the chain moves 0.40 dB between 1.62 and
+1.98 V, through the PMOS mirror's output conductance. The isolated wells
+cost area in the drawn stages and add each well's junction to its cell's
+common source, a node that carries no differential signal.
+
 Model and trim
 --------------
 
