@@ -311,7 +311,8 @@ Over the five corners the third design's loop gains run 1.33 to 1.54
 (stage 1) and 1.40 to 1.47 (stage 2) on the schematic (``loops
 --schematic``), and the upper edge at ss_hot is 3.47 MHz. What is left of
 the spread is the supply: at tt the chain moves 0.40 dB between 1.62 and
-1.98 V, through the PMOS mirror's output conductance. The isolated wells
+1.98 V, with the multiplier's PMOS mirror the likely cause (see
+"The multiplier's current followed the supply" above). The isolated wells
 cost area in the drawn stages and add each well's junction to its cell's
 common source, a node that carries no differential signal.
 
