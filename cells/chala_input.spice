@@ -35,14 +35,16 @@ XRN9 gn8 gn9 vss sky130_fd_pr__res_high_po_0p35 l=99.5
 XRN10 gn9 vcmi vss sky130_fd_pr__res_high_po_0p35 l=99.5
 
 * pair
-XM1 outn gp tail vss sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 24 at 2 uA
-XM2 outp gn tail vss sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* The pair's body is on its tail, in an isolated p-well like the stages'
+* cell pairs, so that its gain follows the bias over temperature.
+XM1 outn gp tail tail sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA
+XM2 outp gn tail tail sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * loads and pole capacitors
-XRL1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=38.8 $ 39 kohm, centres the trim range on the stages' gains
-XRL2 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=38.8
-XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ brings each output to 1.15 pF, pole at 3.4 MHz
-XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XRL1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=40.9 $ 41 kohm, centres the trim range on the stages' gains
+XRL2 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=40.9
+XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 $ brings each output to 1.11 pF, pole at 3.4 MHz
+XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9
 
 * base tail leg, 0.70 of nominal
 XMTB lob vbn vss vss sky130_fd_pr__nfet_01v8 W=22.1 L=4 ad=6.409 as=6.409 pd=44.78 ps=44.78 $ 2.80 uA, 1% under the W rule for the wide-device excess

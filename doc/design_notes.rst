@@ -281,6 +281,9 @@ each run on the schematic with ``ac --schematic --at trim_code=8
    longer), its pole capacitors shrunk by the same ratio, and its feedback
    tail cut by 9 and 10 % to hold the loop gain near 1.47. The input
    cell's loads went from 42 to 39 kohm to keep code 8 near 30.7 dB at tt.
+   The input cell's pair, still on the substrate, then held most of what
+   was left over temperature, so it went into an isolated p-well as well,
+   with its loads back at 41 kohm and its pole capacitors at 21.9 um.
    This is the design kept.
 
 .. list-table::
@@ -306,13 +309,19 @@ each run on the schematic with ``ac --schematic --at trim_code=8
      - 13.07 / 12.87 / 13.24
      - 12.04 / 11.66 / 12.35
      - 30.15 / 29.09 / 30.30 / 29.37 / 30.65
+   * - 3, and the input pair body-tied (kept)
+     - 13.07 / 12.87 / 13.24
+     - 12.04 / 11.66 / 12.35
+     - 30.09 / 29.22 / 30.16 / 29.80 / 30.78
 
 Over the five corners the third design's loop gains run 1.33 to 1.54
 (stage 1) and 1.40 to 1.47 (stage 2) on the schematic (``loops
---schematic``), and the upper edge at ss_hot is 3.47 MHz. What is left of
-the spread is the supply: at tt the chain moves 0.40 dB between 1.62 and
-1.98 V, with the multiplier's PMOS mirror the likely cause (see
-"The multiplier's current followed the supply" above). The isolated wells
+--schematic``), the upper edge at ss_hot is 3.46 MHz, and the input pole
+sits at 0.82 of stage 1's (``model --schematic``). At code 8 the chain
+still spreads 1.36 dB over the corners. Part of it is the supply: at tt
+the chain moved 0.40 dB between 1.62 and 1.98 V before the input pair was
+tied, with the multiplier's PMOS mirror the likely cause (see "The
+multiplier's current followed the supply" above). The isolated wells
 cost area in the drawn stages and add each well's junction to its cell's
 common source, a node that carries no differential signal.
 
