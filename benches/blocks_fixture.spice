@@ -5,7 +5,7 @@ Vsource_p src_p 0 dc 0 ac 0.5 sin(0 {tone/2} 450k 0 0 0)
 Vsource_n src_n 0 dc 0 ac -0.5 sin(0 {-tone/2} 450k 0 0 0)
 .param tone=0
 
-Xdut vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 s1_fbp s1_fbn s2_fbp s2_fbn dc_senp dc_senn chala_opened
+Xdut vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 s1_fbp s1_fbn s2_fbp s2_fbn dc_senp dc_senn en chala_opened
 Cload_p outp 0 200f
 Cload_n outn 0 200f
 

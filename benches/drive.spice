@@ -14,3 +14,11 @@ Rtrim3 trim3_drive trim3 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim0 trim0_drive trim0 1k
+
+* enable as a 1.8 V CMOS level that follows the supply ramp
+* It is high throughout unless a deck sets en_start = 0 and the time of its
+* rise, en_rise.
+.param en_start=1 en_rise=1
+Ven_level en_level 0 pwl(0 {en_start} {en_rise} {en_start} {en_rise + 50n} 1)
+Ben en_drive 0 v = v(vdd)*v(en_level)
+Ren en_drive en 1k

@@ -13,6 +13,8 @@ IDLE_WINDOW = 50e-6     # s, supply current is averaged this long before a burst
 SETTLE_BAND = 0.05      # share of the final value
 LIVE_PROXY = 0.010      # V, least final load drop of a running tail
 STAGE_REFERENCE = 300e3 # Hz, flat part of a gain stage's loop
+LEAST_OFF = 1e-3        # s, en low before its rise
+WAKE_RUN = 16           # half-bits, least run of right ones that ends the burst
 
 
 class MeasureError(Exception):
@@ -196,6 +198,51 @@ def burst_figures(path):
     return figures
 
 
+def wake_figures(path):
+    """Time from the rise of en to the first right half-bit of the burst.
+
+    A half-bit is one bit interval of the 1010 burst, and it is right when
+    the output at its centre has the input's polarity and at least
+    BIT_MARGIN. The wake is the centre of the first half-bit from which
+    every later one in the burst is right, so an early lucky half-bit
+    inside the settling does not count. The burst must end in at least
+    WAKE_RUN right half-bits, or no figure is given.
+    """
+    time, (vout, vin, enable, supply) = read_columns(path, 4)
+    threshold = max(supply) / 2
+    if threshold <= 0:
+        raise MeasureError(f"{path}: the supply never rises")
+    rise_index = next((k for k, v in enumerate(enable) if v >= threshold), None)
+    if rise_index is None or rise_index == 0:
+        raise MeasureError(f"{path}: en never rises from low")
+    rise = crossing(time, enable, rise_index, threshold)
+    if rise - time[0] < LEAST_OFF:
+        raise MeasureError(f"{path}: en was low for only {(rise - time[0]) * 1e6:.4g} us")
+    if any(v < threshold for v in enable[rise_index:]):
+        raise MeasureError(f"{path}: en falls again after its rise")
+
+    bursts = find_bursts(time, vin)
+    if len(bursts) != 1:
+        raise MeasureError(f"{path}: {len(bursts)} bursts in the input, expected 1")
+    start, end, amplitude, boundaries = bursts[0]
+    centres, bit = bit_centres(time, vin, boundaries)
+    if abs(start - rise) > bit / 4:
+        raise MeasureError(f"{path}: the burst starts {(start - rise) * 1e6:.4g} us from the rise of en")
+
+    right = [polarity * interpolate(time, vout, centre) >= BIT_MARGIN for centre, polarity in centres]
+    first = len(right)
+    while first > 0 and right[first - 1]:
+        first -= 1
+    if len(right) - first < WAKE_RUN:
+        raise MeasureError(f"{path}: the burst ends in {len(right) - first} right half-bits, "
+                           f"fewer than {WAKE_RUN}, so the output never settled")
+    return {
+        "wake_us": (centres[first][0] - rise) * 1e6,
+        "wake_reach_us": (centres[-WAKE_RUN][0] - rise) * 1e6,
+        "wrong_half_bits": right.count(False),
+    }
+
+
 def settle_time(time, supply, proxies):
     """Time from the supply at 90% to the last proxy inside its band, in seconds."""
     target = 0.9 * max(supply)
@@ -340,11 +387,13 @@ def main(arguments):
             figures = burst_figures(os.path.join(folder, "burst.txt"))
         elif arguments[:1] == ["loops"]:
             figures = loop_figures(folder)
+        elif arguments[:1] == ["power"]:
+            figures = wake_figures(os.path.join(folder, "power.txt"))
         elif arguments[:1] == ["startup"]:
             figures = startup_figures([(name, os.path.join(folder, f"startup_{name}.txt"))
                                        for name in ("fast", "slow")])
         else:
-            print("usage: measure.py burst|loops|startup", file=sys.stderr)
+            print("usage: measure.py burst|loops|power|startup", file=sys.stderr)
             return 2
     except (MeasureError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 * Chala bias: constant-gm reference, tail bias and common-mode level
-.subckt chala_bias vdd vss vbn vbc vcmi
+.subckt chala_bias vdd vss vbn vbc vcmi en
 
 * beta multiplier, K = 8
 XP1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PMOS unit, 1 uA, 240 um2 and low W/L for matching
@@ -50,5 +50,15 @@ XN6 cm_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 * mirror has charged vbc, and the pull-up then passes only tens of nA.
 XS1A start vbc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, longest bin, for a small leftover current
 XS2 start vbc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the near-zero state (vbc about 0.45 V) never clears the kick
-XS3 pgate start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick of a few uA, so pgate is not slammed to vss
+XS3 pgate start kick vss sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick of a few uA, so pgate is not slammed to vss
+* With vbc held at vss the start-up sees a dead bias and keeps kicking, so
+* the kick opens with en.
+XS4 kick en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down
+XE1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE2 en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE3 pgate en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE4 vbn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE5 vbc en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends chala_bias

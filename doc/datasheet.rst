@@ -54,6 +54,7 @@ vss         supply     vss     0 V                                        ground
 inp, inn    input      vdd     AC-coupled, 40 to 400 mVpp differential    baseband input, DC-blocked inside
 outp, outn  output     vdd     vdd - 90 mV common mode, 170 mVpk limited  to the slicer, 200 fF each
 trim3..0    input      vdd     1.8 V CMOS, static                         gain trim code, trim3 the MSB
+en          input      vdd     1.8 V CMOS, active high                    enable; low powers the macro down
 ==========  =========  ======  =========================================  =================================
 
 Trim logic ``chala_trim`` (sky130_fd_sc_hd, vccd1 domain):
@@ -149,6 +150,52 @@ slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 %
 derate and a 10 MHz clock (``bash flow/run.sh``): 63 cells and 17
 flip-flops on an 80 x 80 um die, worst setup slack 78.0 ns, worst hold
 slack 0.21 ns, and no route violations.
+
+Power-down
+----------
+
+Pulling ``en`` low powers the macro down. The bias's PMOS gates are pulled
+to vdd, ``vbn`` and ``vbc`` to vss, and a switch in series with the
+start-up's kick opens, so that every tail, the trim legs and the
+common-mode replica carry no current. The outputs rest at vdd through their
+loads with no differential between them, which leaves the slicer's
+decision undefined. The outputs are therefore invalid while ``en`` is low
+and for the wake time after it rises, and the chip must mask its slicer
+with a copy of ``en`` delayed by at least the 100 us budget.
+
+``en`` may rise together with the supply or at any time after it. The
+start-up bench raises it with the supply, and the power bench 1 ms after
+it. The offset loop holds nothing through a power-down, because its
+low-pass capacitor discharges with both outputs at vdd, so every wake
+cancels the offset afresh. A nominal part has no offset to cancel, so the
+wake row runs over mismatch samples.
+
+The power bench holds ``en`` low for 1 ms after the supply ramp and
+averages the supply current from 0.8 to 0.98 ms. It then raises ``en``
+together with a 40 mVpp 1010 burst of 100 half-bits at 500 kb/s. A
+half-bit is right when the output differential at its centre has the
+input's polarity and at least 50 mV, and the wake time runs from the rise
+of ``en`` to the centre of the first half-bit from which every later one
+is right. A burst that does not end in 16 right half-bits gives no figure.
+From ``signoff sim signoff/chala.toml power --corner C -j 2`` (2026-12-22) at each
+corner, extracted, with 8 mismatch samples at codes 0 and 15 for the wake:
+
+=======  ========================  ===================
+Corner   Supply current, ``en``    Wake time, worst of
+         low, code 15 (nA)         16 samples (us)
+=======  ========================  ===================
+tt       0.21                      3.0
+ss_cold  0.17                      3.0
+ss_hot   12.3                      5.0
+ff_cold  0.22                      3.0
+ff_hot   13.4                      3.0
+=======  ========================  ===================
+
+The budgets are at most 1 uA and 100 us at every corner. The wake time
+counts whole half-bits of 2 us. The first, centred 1 us after the rise,
+comes before the bias has started, and from the second every half-bit is
+right. At ss_hot it is the third, because the output first moves 3.3 us
+after the rise there, against 2.0 us at tt.
 
 Model
 -----

@@ -283,6 +283,32 @@ default parameters is 30.21 dB, within the tester's 0.01 dB tie of the
 target, so the expectation and not the logic was wrong. The case now takes
 a target midway between two measured codes, as the other cases do.
 
+Power-down
+----------
+
+**The start-up kept kicking with en low.** With ``vbc`` held at vss the
+start-up sees a dead bias, so its pull-up holds ``start`` at vdd and XS3
+sinks current from ``pgate`` against the power-down pull-up. With the kick
+switch's gate tied to vdd, the power bench gave 4.36 uA at tt, 2.14 uA at
+ss_hot and 8.52 uA at ff_cold with ``en`` low, against the 1 uA budget. XS4
+(W=0.42 L=1), gated by ``en`` in series with XS3, opens the kick, and the
+off current is now 0.17 nA (ss_cold) to 13.4 nA (ff_hot). Start-up with
+``en`` high moved by 0.05 us (6.22 us at tt).
+
+**The wake bench was too slow for CI at a fine step.** A maximum step of
+20 ns over the whole 1.21 ms run took about 47 s a run, and the wake row
+runs 80 times. Breakpoints from a pulse comb during the burst took 23 s,
+since ngspice cuts the step after every breakpoint. A 250 ns maximum step
+takes about 7 s and, at ss_cold with two mismatch samples, gives the same
+wake as 20 ns, with bit-centre outputs within 1 mV once the first overshoot
+has passed (16 mV at the overshoot itself, some 550 mV above the
+threshold).
+
+**signoff took the off current for a figure without its unit prefix.** At
+tt the off current prints as 0.0002 uA, which signoff refused as seemingly
+printed in the wrong unit. The bench lists ``off_current_ua`` under
+``as_printed``, because the row's unit is uA and the value is right.
+
 Benches and measurements
 ------------------------
 

@@ -197,6 +197,97 @@ class StartupTest(unittest.TestCase):
             measure.settle_time(time, columns[0], columns[1:])
 
 
+def wake_trace(folder, wake_bit, rise=1e-3, bits=100, swing=0.17, sign=1, lucky=None,
+               en_falls=None):
+    """en low from t = 0 and a 1010 burst from its rise; the output follows
+    the burst's polarity from half-bit `wake_bit` on and is inverted before,
+    except for the half-bits listed in `lucky`."""
+    path = os.path.join(folder, "power.txt")
+    times = [k * 1e-6 for k in range(int(rise / 1e-6))]
+    stop = rise + bits * BIT + 10e-6
+    times += [rise + k * 25e-9 for k in range(int((stop - rise) / 25e-9) + 1)]
+    with open(path, "w") as handle:
+        for t in times:
+            supply = 1.8 * min(1.0, t / 10e-6)
+            enable = supply * min(1.0, max(0.0, (t - rise) / EDGE))
+            if en_falls is not None and t > en_falls:
+                enable = 0.0
+            vin = 0.0
+            vout = 0.0
+            if rise <= t <= rise + bits * BIT + EDGE:
+                position = t - rise
+                bit = min(int(position // BIT), bits - 1)
+                polarity = 1 if bit % 2 == 0 else -1
+                into = position - bit * BIT
+                previous = 0.0 if bit == 0 else -polarity
+                if into < EDGE:
+                    vin = 0.02 * (previous + (polarity - previous) * into / EDGE)
+                elif bit == bits - 1 and position > bits * BIT:
+                    vin = 0.02 * polarity * (1 - (position - bits * BIT) / EDGE)
+                else:
+                    vin = 0.02 * polarity
+                settled = bit >= wake_bit or (lucky is not None and bit in lucky)
+                vout = sign * (swing if settled else -swing) * polarity
+            handle.write(f" {t:.9e} {vout:.6e} {t:.9e} {vin:.6e} {t:.9e} {enable:.6e}"
+                         f" {t:.9e} {supply:.6e}\n")
+    return path
+
+
+class WakeTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def wake(self, wake_bit, **options):
+        return measure.wake_figures(wake_trace(self.folder.name, wake_bit, **options))
+
+    def test_wake_is_the_centre_of_the_first_right_half_bit(self):
+        self.assertAlmostEqual(self.wake(10)["wake_us"], 21.0, delta=0.05)
+        self.assertAlmostEqual(self.wake(20)["wake_us"], 41.0, delta=0.05)
+
+    def test_right_half_bit_inside_the_settling_does_not_count(self):
+        figures = self.wake(10, lucky=[3, 5])
+        self.assertAlmostEqual(figures["wake_us"], 21.0, delta=0.05)
+        self.assertEqual(figures["wrong_half_bits"], 8)
+
+    def test_slow_wake_is_measured_not_missed(self):
+        figures = self.wake(60)
+        self.assertAlmostEqual(figures["wake_us"], 121.0, delta=0.05)
+        self.assertGreater(figures["wake_reach_us"], 160)
+
+    def test_inverted_output_gives_no_figure(self):
+        with self.assertRaises(measure.MeasureError):
+            self.wake(0, sign=-1)
+
+    def test_weak_output_gives_no_figure(self):
+        with self.assertRaises(measure.MeasureError):
+            self.wake(0, swing=0.04)
+
+    def test_wake_too_late_to_show_gives_no_figure(self):
+        with self.assertRaises(measure.MeasureError):
+            self.wake(90)
+
+    def test_short_power_down_is_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            self.wake(10, rise=0.5e-3)
+
+    def test_en_falling_again_is_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            self.wake(10, en_falls=1.1e-3)
+
+    def test_garbled_and_missing_traces_are_refused(self):
+        path = wake_trace(self.folder.name, 10)
+        with open(path, "a") as handle:
+            handle.write(" 1.3e-03 1.0e-01 1.3e-03 2.0e-02\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.wake_figures(path)
+        os.remove(path)
+        with self.assertRaises(measure.MeasureError):
+            measure.wake_figures(path)
+
+
 def three_pole_loop(folder, gain, pole, extra=None, name="loop_stage1.txt", start=100e3):
     """T = gain / (1 + jf/pole)^3, with an optional fourth pole."""
     path = os.path.join(folder, name)

@@ -1,5 +1,5 @@
 * Chala bias wire loads, estimated, attached by the top cell
-.subckt chala_bias_wires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start unit_drain bank_drain vss
+.subckt chala_bias_wires vcmi pgate ngate degen vbn mirror_drain vbc replica_source cm_tail start unit_drain bank_drain en en_b kick vss
 Cvcmi vcmi vss 40f
 Cpgate pgate vss 30f
 Cngate ngate vss 40f
@@ -12,4 +12,7 @@ Ccmtail cm_tail vss 5f
 Cstart start vss 5f
 Cunit unit_drain vss 5f
 Cbank bank_drain vss 15f
+Cen en vss 10f
+Cen_b en_b vss 5f
+Ckick kick vss 2f
 .ends chala_bias_wires

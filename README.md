@@ -26,6 +26,20 @@ against a MIM capacitor, and every gm follows the multiplier's resistor,
 so the gains and the band track over process and temperature. The trim
 pins scale only the input cell's tail, from 0.70 to 1.30 of nominal.
 
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V | supply, ground and substrate |
+| inp, inn | input | AC-coupled, 40 to 400 mVpp differential | baseband, DC-blocked inside |
+| outp, outn | output | vdd - 90 mV common mode, about 170 mVpk limited | to the slicer, 200 fF each |
+| trim3..trim0 | input | 1.8 V CMOS, static | gain trim code, trim3 the MSB |
+| en | input | 1.8 V CMOS, active high | enable; low powers the macro down |
+
+Every bench drives `en` high through 1 kohm from a level that follows the
+supply, as it drives the trim pins, except the `power` bench, which holds
+it low for 1 ms first.
+
 ## Results
 
 The figures come from the whole sign-off run `signoff run
@@ -90,6 +104,37 @@ stand in `signoff/pending`, which CI prints, each with its figure and
 reason. The crossings record in `doc/` holds the blocks' shortest benches
 and the trim bench at seven crossings of process, passives, supply and
 temperature (`make crossings`, outside CI).
+
+## Power-down
+
+With `en` low the bias's PMOS gates are pulled to vdd and `vbn` and `vbc`
+to vss, and a switch in series with the start-up's kick opens, so no tail,
+trim leg or common-mode replica carries current and only leakage is left.
+The outputs then rest at vdd through their loads with no differential, so
+they are invalid while `en` is low and for the wake time after it rises.
+The chip must mask its slicer with a copy of `en` delayed by at least
+100 us. `en` may rise together with the supply or at any time after it,
+since the start-up runs in both cases. The offset loop holds nothing
+through a power-down, so every wake cancels the offset afresh.
+
+The `power` bench ramps the supply with `en` low, averages the supply
+current from 0.8 to 0.98 ms, and raises `en` at 1 ms together with a
+40 mVpp 1010 burst of 100 half-bits at 500 kb/s. The wake time runs from
+the rise of `en` to the centre of the first half-bit from which every later
+one is right (the burst bench's criterion), and a run whose output is
+never right gives no figure. From `signoff sim signoff/chala.toml power
+--corner C -j 2` at each corner on 2026-12-22, with both stages extracted
+and the bias, input cell and offset loop as schematics:
+
+| Row (our own) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Supply current with `en` low, code 15 (`off_current`) | at most 1 uA | 0.21 nA | 0.17 nA | 12.3 nA | 0.22 nA | 13.4 nA |
+| Wake time, codes 0 and 15, 8 samples (`wake_time`) | at most 100 us | 3.0 us | 3.0 us | 5.0 us | 3.0 us | 3.0 us |
+
+The wake is counted in half-bits of 2 us. In every run the first half-bit,
+whose centre lies 1 us after the rise, is wrong because the bias is still
+starting. From the second (the third at ss_hot) every half-bit is right,
+on every sample and at both codes.
 
 ## Trim
 
@@ -200,7 +245,7 @@ LVS).
 | `model/` | the real-number model |
 | `rtl/` | the trim logic, its testbench, the tester model and the bench script |
 | `flow/` | the flow configuration, constraints, corner report and figure reader for `chala_trim` |
-| `benches/` | the ngspice decks (`ac`, `burst`, `offset`, `loops`, `startup`, `noise`, `stage`, `gmid`), the block runs and the model, trim and bit-error benches, their shared drive and fixtures, `measure.py`, and the crossings plan and its record writer |
+| `benches/` | the ngspice decks (`ac`, `burst`, `offset`, `loops`, `startup`, `noise`, `power`, `stage`, `gmid`), the block runs and the model, trim and bit-error benches, their shared drive and fixtures, `measure.py`, and the crossings plan and its record writer |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
 | `tests/` | the project's own tests, typed-in report excerpts in `tests/cases/`, and the planted faults |
 | `doc/` | the datasheet and its curves, tables and their generators, the design review, the design notes, the crossings record, the layout pictures and their generator |
