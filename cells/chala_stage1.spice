@@ -23,8 +23,10 @@ XS1K1C s1_src1 vbc s1_tail1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 XS1T1A s1_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three 1 uA units, as in the bias diode
 XS1T1B s1_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1T1C s1_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1R1P vdd s1_out1p vss sky130_fd_pr__res_high_po_0p35 l=64.54 $ 65 kohm, stage gain 13 dB with the pairs' bodies on their sources
-XS1R1N vdd s1_out1n vss sky130_fd_pr__res_high_po_0p35 l=64.54 $ 65 kohm, stage gain 13 dB with the pairs' bodies on their sources
+XS1R1PA vdd s1_mid1p vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R1PB s1_mid1p s1_out1p vss sky130_fd_pr__res_high_po_0p35 l=32.27
+XS1R1NA vdd s1_mid1n vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R1NB s1_mid1n s1_out1n vss sky130_fd_pr__res_high_po_0p35 l=32.27
 XS1C1A s1_out1p s1_out1n sky130_fd_pr__cap_mim_m3_1 W=7.93 L=7.93 $ 4 MHz pole, with the cell 2 gates and wiring
 XS1C1B s1_out1n s1_out1p sky130_fd_pr__cap_mim_m3_1 W=7.93 L=7.93 $ second half, plates swapped
 
@@ -39,8 +41,10 @@ XS1K2C s1_src2 vbc s1_tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 XS1T2A s1_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three 1 uA units, as in the bias diode
 XS1T2B s1_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1T2C s1_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1R2P vdd s1_out2p vss sky130_fd_pr__res_high_po_0p35 l=64.54 $ 65 kohm, stage gain 13 dB with the pairs' bodies on their sources
-XS1R2N vdd s1_out2n vss sky130_fd_pr__res_high_po_0p35 l=64.54 $ 65 kohm, stage gain 13 dB with the pairs' bodies on their sources
+XS1R2PA vdd s1_mid2p vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R2PB s1_mid2p s1_out2p vss sky130_fd_pr__res_high_po_0p35 l=32.27
+XS1R2NA vdd s1_mid2n vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R2NB s1_mid2n s1_out2n vss sky130_fd_pr__res_high_po_0p35 l=32.27
 XS1C2A s1_out2p s1_out2n sky130_fd_pr__cap_mim_m3_1 W=7.98 L=7.98 $ 4 MHz pole, with the cell 3 gates and wiring
 XS1C2B s1_out2n s1_out2p sky130_fd_pr__cap_mim_m3_1 W=7.98 L=7.98 $ second half, plates swapped
 
@@ -55,8 +59,10 @@ XS1K3C s1_src3 vbc s1_tail3 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 XS1T3A s1_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three 1 uA units, as in the bias diode
 XS1T3B s1_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1T3C s1_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1R3P vdd outp vss sky130_fd_pr__res_high_po_0p35 l=64.54 $ 65 kohm, stage gain 13 dB with the pairs' bodies on their sources
-XS1R3N vdd outn vss sky130_fd_pr__res_high_po_0p35 l=64.54 $ 65 kohm, stage gain 13 dB with the pairs' bodies on their sources
+XS1R3PA vdd s1_mid3p vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R3PB s1_mid3p outp vss sky130_fd_pr__res_high_po_0p35 l=32.27
+XS1R3NA vdd s1_mid3n vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R3NB s1_mid3n outn vss sky130_fd_pr__res_high_po_0p35 l=32.27
 XS1C3A outp outn sky130_fd_pr__cap_mim_m3_1 W=7.26 L=7.26 $ 4 MHz pole, with the stage 2 gates and wiring
 XS1C3B outn outp sky130_fd_pr__cap_mim_m3_1 W=7.26 L=7.26 $ second half, plates swapped
 

@@ -248,6 +248,68 @@ configuration, where LVS catches it against the drawn stage, and the
 schematic: a start-up clear device drawn at cascode size, which holds the
 kick off from a slow ramp at ss_cold (147.6 us, against the 50 us limit).
 
+**The drawn stages turned supply noise into signal.** A symmetric
+schematic rejects a signal on vdd completely, but the first layout gave
+731 uV/V at 4 MHz referred to the input (tt, no mismatch), because each
+pair's two sides had different neighbours. We redrew both stages with the
+body-tied cells and measured with the ``supply`` bench, setting each
+imbalance in turn to its mirror's value in a copy of the extracted netlist
+to see what it cost. Each cause below was found that way.
+
+#. Both met1 channels ran one pair's n track beside the next pair's p
+   track. Every pair now has a vss shield on both sides, and both of its
+   tracks run exactly as far.
+#. With two strips a load in the order p n n p, the two n strips of a cell
+   end side by side on different nets, which no p strip does, and the
+   staircase of strap columns ran them side by side for 10 um and more
+   (``C(s1_out1n, s1_mid1n)`` 1.05 fF against 0.001 fF). The straps now run
+   between vss shields in met1 and li, and the strips sit at 1.2 um to make
+   room for the li.
+#. A stub onto the upper track of a pair is a pitch longer than one onto
+   the lower, and in the staircase the upper of two strips always ran
+   farther. Every stub now carries on over its partner's track, and the two
+   straps of a pair are drawn alike.
+#. In D A B B A D with every source stripe on the same side, the A drains
+   faced a source and the B drains faced each other
+   (``C(s2_out1n, s2_src1)`` 3.63 fF against 2.10 fF). Each half is now
+   S A | B S.
+#. The outer (A) gate straps had nothing beside them and the inner (B)
+   ones a twin, so the A side had more capacitance to ground. The
+   dummies' gate straps now go on up beside them, on the pair's source,
+   which moves with the gates.
+#. The B capacitor halves were not mirrored, so next to each other the
+   plate tabs of neighbouring caps coupled ``s1_out1n`` to ``s1_out2p`` on
+   both sides of the row. The B halves are now mirrored.
+
+With both stages extracted the figure is now 129 to 156 uV/V at 4 MHz over
+the corners, against the project's 100 uV/V. Every mirror pair of
+capacitances differs by at most 0.57 fF, and every net's capacitance to
+vss matches its mirror within 0.2 fF (1.5 %). What is left is about
+0.1 to 0.2 fF on each of stage 1's outputs, of which each carries 30 to
+40 uV/V, from the strip heads (the poly, which no shield reaches) and the
+dummies' twins. Setting only stage 1's capacitances to their mirrors' values
+gives 30 uV/V, and all of them under 1 uV/V. The row stays unmet.
+
+**The shields doubled the stages' wiring.** Extraction finds 614 fF in
+stage 1 and 671 fF in stage 2, against 317 and 326 fF before, most of it
+to the shields. The chain's upper edge at ss_hot fell to 3.15 MHz (3.52 MHz
+on the schematic), under the architecture's 3.2 MHz budget and above the
+specification's 2 MHz, and the peaking at ff_hot rose to 0.88 dB (0.29 dB on
+the schematic). The pole capacitors have not yet been re-centred for it.
+
+**A via that rounded under its minimum size was left out.** Stage 2's
+array sat at an x that put the vdd vias' boxes at 0.255 um, and the kit's
+``via1_draw`` returns without drawing below 0.26 um, so six strips lost
+their vdd and LVS failed. ``via`` now snaps its centre to the grid before
+sizing the box.
+
+**Capacitor straps met device straps in one channel.** With the
+capacitors' stubs landing on the signal channel from above while the
+devices' stubs landed on it from below, a stub from each met at one x in
+stage 2 and shorted ``s2_out2p`` to ``outp``. The capacitors now have a
+channel of their own, joined to the outputs at the right end, so stubs
+from above and below never share a band.
+
 Model and trim
 --------------
 

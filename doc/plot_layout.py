@@ -9,8 +9,8 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# drawing layers worth seeing from above: diffusion, poly, li, met1 to met4, MIM, poly resistor
-SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (66, 13)}
+# drawing layers worth seeing from above: deep n-well, n-well, diffusion, poly, li, met1 to met4, MIM, poly resistor
+SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (66, 13)}
 
 
 def render(cell, width=900):

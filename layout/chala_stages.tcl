@@ -10,6 +10,7 @@ cd build/layout
 set pitch 0.7
 set margin 0.8
 set unit 2.4
+set strip_pitch 1.2
 
 proc um {value} {
     return "[format %.3f [expr {round($value * 200) / 200.0}]]um"
@@ -20,8 +21,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# The centre is snapped first, because a cut box that rounds below its
+# minimum size is silently left out by the kit's procedure.
 proc via {kind x y size} {
     set half [expr {$size / 2.0}]
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
     sky130::${kind}_draw
 }
@@ -31,10 +36,17 @@ proc stub {x y1 y2} {
 }
 
 # stub from (x, y) down or up to the track of a net, and the track's reach
+# A stub onto one side of a pair runs on over the other side's track, so
+# that both sides' stubs are equally long and each crosses the other once.
 proc drop {x y net band} {
-    global track local
+    global track local partner
     set target $track($net,$band)
-    stub $x $y $target
+    set end $target
+    if {[info exists partner($net)] && [info exists track($partner($net),$band)]} {
+        set other $track($partner($net),$band)
+        set end [expr {$y < $target ? max($target, $other) : min($target, $other)}]
+    }
+    stub $x $y $end
     if {![info exists local($net)]} {
         via via1 $x $target 0.26
         reach $net $band $x
@@ -68,8 +80,33 @@ proc local_track {net name x1 x2} {
 }
 
 # every met1 track, just long enough for what lands on it
-proc lines {} {
+# Both sides of a pair run exactly as far, and every shield runs the whole
+# band, so that each side sees the same neighbours along its length.
+proc lines {pairs spine} {
     global track span
+    foreach band {low cap high} {
+        set far($band) $spine
+    }
+    foreach key [array names span] {
+        lassign [split $key ,] net band
+        set far($band) [expr {max($far($band), [lindex $span($key) 1])}]
+    }
+    foreach {a b} $pairs {
+        foreach band {low cap high} {
+            if {![info exists span($a,$band)] || ![info exists span($b,$band)]} {
+                continue
+            }
+            lassign $span($a,$band) low_a high_a
+            lassign $span($b,$band) low_b high_b
+            set joined [list [expr {min($low_a, $low_b)}] [expr {max($high_a, $high_b)}]]
+            set span($a,$band) $joined
+            set span($b,$band) $joined
+        }
+    }
+    foreach key [array names track vss.*] {
+        lassign [split $key ,] net band
+        set span($key) [list $spine $far($band)]
+    }
     foreach key [array names span] {
         lassign $span($key) low high
         set y $track($key)
@@ -83,6 +120,21 @@ proc tap {net x1 x2} {
     set y $track($net,low)
     box [um $x1] [um [expr {$y - 0.085}]] [um $x2] [um [expr {$y + 0.085}]]
     sky130::subconn_draw
+    sky130::mcon_draw
+}
+
+# n-well tap with its met1, as the kit's subconn_draw does for the substrate
+proc well_tap {x1 x2 y} {
+    box [um $x1] [um [expr {$y - 0.085}]] [um $x2] [um [expr {$y + 0.085}]]
+    paint nsc
+    pushbox
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+    popbox
     sky130::mcon_draw
 }
 
@@ -138,11 +190,17 @@ proc diffusion {name parity net} {
     }
 }
 
-proc gate {name net} {
+# centre of the first gate contact
+proc gate_contact {name} {
     global mos
     lassign $mos($name) w l nf x y
     set step [expr {$l + 0.29}]
-    tie [expr {$x + (0.5 - $nf / 2.0) * $step}] [expr {$y + $w / 2.0 + 0.12}] $net
+    return [list [expr {$x + (0.5 - $nf / 2.0) * $step}] [expr {$y + $w / 2.0 + 0.12}]]
+}
+
+proc gate {name net} {
+    lassign [gate_contact $name] x y
+    tie $x $y $net
 }
 
 proc transistor {name w l nf x y drain gate source} {
@@ -154,51 +212,91 @@ proc transistor {name w l nf x y drain gate source} {
 
 # common-centroid pair D A B B A D, one finger a unit, sources shared
 # The right half mirrors the left, so its gate straps cross over to the other
-# side's input track.
-proc pair {name w l x y gate_a gate_b drain_a drain_b source} {
+# side's input track. Within each half the two drains face each other
+# (S A | B S), so both sides see a source on one hand and the other side's
+# drain on the other. Dummies are tied whole to the net given, which is the
+# pair's own source inside an isolated p-well.
+proc pair {name w l x y gate_a gate_b drain_a drain_b source dummy} {
     global unit
-    set gates [list vss $gate_a $gate_b $gate_b $gate_a vss]
-    set drains [list vss $drain_a $drain_b $drain_b $drain_a vss]
+    set gates [list $dummy $gate_a $gate_b $gate_b $gate_a $dummy]
+    set drains [list $dummy $drain_a $drain_b $drain_b $drain_a $dummy]
     for {set k 0} {$k < 6} {incr k} {
         set unit_name ${name}_$k
         nmos $unit_name $w $l 1 [expr {$x + ($k - 2.5) * ($unit + $l - 1)}] $y
         gate $unit_name [lindex $gates $k]
         if {$k == 0 || $k == 5} {
-            diffusion $unit_name 0 vss
-            diffusion $unit_name 1 vss
+            diffusion $unit_name 0 $dummy
+            diffusion $unit_name 1 $dummy
             continue
         }
-        set source_stripe [expr {$k < 3 ? 0 : 1}]
+        set source_stripe [expr {$k % 2 ? 0 : 1}]
         diffusion $unit_name $source_stripe $source
         diffusion $unit_name [expr {1 - $source_stripe}] [lindex $drains $k]
     }
+
+    # The dummies' gate straps carry on up as far as the gate straps reach.
+    # Each outer (A) gate strap then has a neighbour where the inner (B) one
+    # has its twin, and a quiet one, the pair's source.
+    global track
+    set reach [expr {max($track($gate_a,low), $track($gate_b,low))}]
+    foreach k {0 5} {
+        lassign [gate_contact ${name}_$k] gate_x gate_y
+        stub $gate_x $gate_y $reach
+    }
 }
 
-# tracks of one channel, from the bottom up
+# tracks of one channel, from the bottom up; each vss in the list is a
+# shield of its own name
 proc channel {bottom nets band} {
     global track pitch
     set y [expr {$bottom + 0.15}]
+    set k 0
     foreach net $nets {
+        if {$net eq "vss"} {
+            set net vss.$band.$k
+            incr k
+        }
         set track($net,$band) $y
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch + 0.15}]
 }
 
+proc shields {band} {
+    global track
+    set names {}
+    foreach key [lsort -dictionary [array names track vss.$band.*]] {
+        lappend names [lindex [split $key ,] 0]
+    }
+    return $names
+}
+
 proc draw_stage {top p sizes} {
-    global track mos span local unit pitch margin
+    global track mos span local partner unit pitch margin strip_pitch
     array unset track
     array unset mos
     array unset span
     array unset local
+    array unset partner
+    set pairs [list inp inn fbp fbn outp outn]
+    foreach base {out1 out2 mid1 mid2 mid3} {
+        lappend pairs ${p}_${base}p ${p}_${base}n
+    }
+    foreach {a b} $pairs {
+        set partner($a) $b
+        set partner($b) $a
+    }
     dict with sizes {}
     cellname create $top
     load $top
+    set P [string toupper $p]
 
-    # column widths and centres
+    # column widths and centres; the gap before the feedback column leaves
+    # room for the n-well ring outside the deep n-well
     set x 0.0
     foreach c {1 2 3 f} {
         if {$c eq "f"} {
+            set x [expr {$x + 0.6}]
             set mirror_span [expr {[nmos_width 4 $feedback_mirror_nf] * 2 + 1.5}]
             set pair_span [expr {5 * ($unit + $feedback_length - 1) + $feedback_length + 0.83}]
         } else {
@@ -211,6 +309,7 @@ proc draw_stage {top p sizes} {
         set x [expr {$x + $width + 2.0}]
     }
     set block_right [expr {$x - 2.0}]
+    set spine -1.0
 
     # rows and channels, from the bottom up
     set top_b [channel 0.0 [list vss_bottom ${p}_stackf] low]
@@ -220,12 +319,43 @@ proc draw_stage {top p sizes} {
     set cascode_half [expr {max($cascode, $feedback_cascode) / 2.0}]
     set y_cascode [expr {$top_t + $margin + $cascode_half + 0.285}]
     set top_s [channel [expr {$y_cascode + $cascode_half + 0.305 + $margin}] [list vss_cascode vbc src] low]
+
+    # The cell pairs sit in one deep n-well. Its n-well ring (0.4 um outside,
+    # 1.03 um inside the deep n-well's edge) and a wall between neighbouring
+    # pairs cut the p-well into one island per pair, and each island is tapped
+    # to its pair's source. The vdd tap runs along the bottom of the ring,
+    # where only source straps cross it.
     set pair_half [expr {max($pair, $feedback_pair) / 2.0}]
-    set y_pair [expr {$top_s + $margin + $pair_half + 0.285}]
-    set signal [list vss inp inn fbp fbn ${p}_out1p ${p}_out1n ${p}_out2p ${p}_out2n outp outn]
-    set top_low [channel [expr {$y_pair + $pair_half + 0.305 + $margin}] $signal low]
-    set loads [list ${p}_out1p ${p}_out1n ${p}_out2p ${p}_out2n outp outn vss]
-    set top_high [channel [expr {$top_low + $pitch - 0.3}] $loads high]
+    set deep_bottom [expr {$top_s + 0.7}]
+    set y_ring_tap [expr {$deep_bottom + 0.3}]
+    set y_pwell_tap [expr {$deep_bottom + 1.03 + 0.435}]
+    set y_pair [expr {$y_pwell_tap + 0.435 + 0.155 + $pair_half}]
+    set deep_top [expr {$y_pair + $pair_half + 0.305 + 0.2 + 1.03}]
+    set diffusion_half [expr {2.5 * $unit + 0.79}]
+    set deep_left [expr {$centre(1) - $diffusion_half - 1.45}]
+    set deep_right [expr {$centre(3) + $diffusion_half + 1.45}]
+    tech unlock *
+    rect dnwell $deep_left $deep_bottom $deep_right $deep_top
+    foreach {x1 y1 x2 y2} [list \
+        [expr {$deep_left - 0.4}] [expr {$deep_bottom - 0.4}] [expr {$deep_right + 0.4}] [expr {$deep_bottom + 1.03}] \
+        [expr {$deep_left - 0.4}] [expr {$deep_top - 1.03}] [expr {$deep_right + 0.4}] [expr {$deep_top + 0.4}] \
+        [expr {$deep_left - 0.4}] $deep_bottom [expr {$deep_left + 1.03}] $deep_top \
+        [expr {$deep_right - 1.03}] $deep_bottom [expr {$deep_right + 0.4}] $deep_top] {
+        rect nwell $x1 $y1 $x2 $y2
+    }
+    foreach c {1 2} {
+        set next [expr {$c + 1}]
+        rect nwell [expr {$centre($c) + $diffusion_half + 0.42}] $deep_bottom \
+            [expr {$centre($next) - $diffusion_half - 0.42}] $deep_top
+    }
+    tech revert
+    well_tap [expr {$deep_left + 0.5}] [expr {$deep_right - 0.5}] $y_ring_tap
+    set vdd_left [expr {$spine - 1.0}]
+    rect m1 [expr {$vdd_left - 0.15}] [expr {$y_ring_tap - 0.15}] [expr {$deep_right - 0.5}] [expr {$y_ring_tap + 0.15}]
+
+    # signal channel, a vss shield on both sides of every pair
+    set signal [list vss inp inn vss fbp fbn vss ${p}_out1p ${p}_out1n vss ${p}_out2p ${p}_out2n vss outp outn vss]
+    set top_low [channel [expr {$deep_top + 0.4 + 0.5}] $signal low]
 
     # cells: pair, cascode and mirror stacked in each column
     foreach c {1 2 3} {
@@ -237,63 +367,48 @@ proc draw_stage {top p sizes} {
         lassign $edge($c) left right
         local_track ${p}_src$c src $left $right
         local_track ${p}_tail$c tail $left $right
-        pair X[string toupper $p]M$c $pair 1 $centre($c) $y_pair $gate_a $gate_b $drain_a $drain_b ${p}_src$c
-        transistor X[string toupper $p]K$c $cascode 1 $cascode_nf $centre($c) $y_cascode ${p}_src$c vbc ${p}_tail$c
-        transistor X[string toupper $p]T$c $mirror 4 $mirror_nf $centre($c) $y_mirror ${p}_tail$c vbn vss_bottom
+        pair X${P}M$c $pair 1 $centre($c) $y_pair $gate_a $gate_b $drain_a $drain_b ${p}_src$c ${p}_src$c
+        transistor X${P}K$c $cascode 1 $cascode_nf $centre($c) $y_cascode ${p}_src$c vbc ${p}_tail$c
+        transistor X${P}T$c $mirror 4 $mirror_nf $centre($c) $y_mirror ${p}_tail$c vbn vss_bottom
+
+        # p-well tap under the pair, joined to the dummies' gate straps
+        set tap_left [expr {$centre($c) - $diffusion_half}]
+        set tap_right [expr {$centre($c) + $diffusion_half}]
+        box [um $tap_left] [um [expr {$y_pwell_tap - 0.085}]] [um $tap_right] [um [expr {$y_pwell_tap + 0.085}]]
+        sky130::subconn_draw
+        sky130::mcon_draw
+        foreach k {0 5} {
+            via via1 [expr {$centre($c) + ($k - 2.5) * $unit}] $y_pwell_tap 0.26
+        }
     }
 
     # feedback pair into the cell 1 loads, with its stacked mirror side by side
-    set P [string toupper $p]
     lassign $edge(f) left right
     local_track ${p}_srcf src $left $right
     local_track ${p}_tailf tail $left $right
-    pair X${P}F $feedback_pair $feedback_length $centre(f) $y_pair fbp fbn ${p}_out1p ${p}_out1n ${p}_srcf
+    pair X${P}F $feedback_pair $feedback_length $centre(f) $y_pair fbp fbn ${p}_out1p ${p}_out1n ${p}_srcf ${p}_srcf
     transistor X${P}KF $feedback_cascode 1 $feedback_cascode_nf $centre(f) $y_cascode ${p}_srcf vbc ${p}_tailf
     set offset [expr {([nmos_width 4 $feedback_mirror_nf] + 1.5) / 2.0}]
     transistor X${P}TFA $feedback_mirror 4 $feedback_mirror_nf [expr {$centre(f) - $offset}] $y_mirror ${p}_tailf vbn ${p}_stackf
     transistor X${P}TFB $feedback_mirror 4 $feedback_mirror_nf [expr {$centre(f) + $offset}] $y_mirror ${p}_stackf vbn vss_bottom
 
-    # load resistors across the top, strips horizontal:
-    # dummy, 1p 2p 3p 3n 2n 1n, dummy from the bottom up
+    # pole capacitors in one row above the signal channel, the B halves
+    # mirrored: 1A 2A 3A 3B 2B 1B, the top plate of each A half on the p side
     set middle [expr {$block_right / 2.0}]
-    set y_res [expr {$top_high + $margin + 3.855}]
-    place X${P}R [generate sky130_fd_pr__res_high_po_0p35 l $load nx 8 guard 1] $middle $y_res 90
-    set strips [list vss ${p}_out1p ${p}_out2p outp outn ${p}_out2n ${p}_out1n vss]
-    set vdd_x [expr {$middle - $load / 2.0 - 1.7}]
-    set dummy_x [expr {$vdd_x - 1.3}]
-    set out_x [expr {$middle + $load / 2.0 + 2.6}]
-    for {set s 0} {$s < 8} {incr s} {
-        set y [expr {$y_res + ($s - 3.5) * 0.83}]
-        set net [lindex $strips $s]
-        set x [expr {$out_x + $s * $pitch}]
-        rect m1 [expr {$middle + $load / 2.0}] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
-        tie $x $y $net high
-        if {$s == 0} {
-            tie $vdd_x $y vss high
-        } elseif {$s == 7} {
-            rect m1 $dummy_x [expr {$y - 0.13}] $vdd_x [expr {$y + 0.13}]
-            tie $dummy_x $y vss high
-        } else {
-            via via1 $vdd_x $y 0.26
-        }
-    }
-    set vdd_low [expr {$y_res - 2.5 * 0.83 - 0.18}]
-    set vdd_high [expr {$y_res + 2.5 * 0.83 + 0.18}]
-    rect m2 [expr {$vdd_x - 0.15}] $vdd_low [expr {$vdd_x + 0.15}] $vdd_high
-    pin vdd m2 $vdd_x $y_res
-
-    # pole capacitors in one row above the resistors, halves mirrored:
-    # 1A 2A 3A 3B 2B 1B, the top plate of each A half on the p side
     set order {1 a 2 a 3 a 3 b 2 b 1 b}
     set row 0.0
     set lowest 0.0
+    set tallest 0.0
     foreach {c half} $order {
         set side [lindex $capacitors [expr {$c - 1}]]
         set row [expr {$row + $side + 1.86 + 1.5}]
         set lowest [expr {max($lowest, $side / 2.0 + 0.2 + 1.9)}]
+        set tallest [expr {max($tallest, $side / 2.0 + 0.2)}]
     }
+    set capacitor_band [list vss ${p}_out1p ${p}_out1n vss ${p}_out2p ${p}_out2n vss outp outn vss]
+    set top_cap [channel [expr {$top_low + $pitch - 0.3}] $capacitor_band cap]
     set x [expr {$middle - ($row - 1.5) / 2.0}]
-    set y_cap [expr {$y_res + 3.855 + $margin + $lowest}]
+    set y_cap [expr {$top_cap + $margin + $lowest}]
     foreach {c half} $order {
         set side [lindex $capacitors [expr {$c - 1}]]
         set half_width [expr {($side + 1.86) / 2.0}]
@@ -303,51 +418,205 @@ proc draw_stage {top p sizes} {
         if {$half eq "a"} {
             set top_net $p_net
             set bottom_net $n_net
+            set flip 1
+            set orient 0
         } else {
             set top_net $n_net
             set bottom_net $p_net
+            set flip -1
+            set orient h
         }
-        place X${P}C$c[string toupper $half] [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $xc $y_cap
+        place X${P}C$c[string toupper $half] [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $xc $y_cap $orient
 
         # Both plates leave by a tab below the bottom plate. The top plate's tab
         # is met4 and drops through via3 onto a met3 pad, which must keep 1.2 um
         # from the bottom plate and 1.34 um from the MIM layer.
         set edge_y [expr {$y_cap - $side / 2.0 - 0.2}]
         set via_y [expr {$edge_y - 1.6}]
-        set top_x [expr {$xc - 0.73}]
+        set top_x [expr {$xc - $flip * 0.73}]
         rect m4 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$y_cap - $side / 2.0 + 0.5}]
         rect m3 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$via_y + 0.3}]
         via via3 $top_x $via_y 0.32
         via via2 $top_x $via_y 0.28
-        drop $top_x $via_y $top_net high
-        set bottom_x [expr {$xc + 1.5}]
+        drop $top_x $via_y $top_net cap
+        set bottom_x [expr {$xc + $flip * 1.5}]
         rect m3 [expr {$bottom_x - 0.2}] [expr {$via_y - 0.2}] [expr {$bottom_x + 0.2}] [expr {$edge_y + 0.5}]
         via via2 $bottom_x $via_y 0.28
-        drop $bottom_x $via_y $bottom_net high
+        drop $bottom_x $via_y $bottom_net cap
         set x [expr {$x + 2 * $half_width + 1.5}]
     }
+    set cap_right [expr {$x - 1.5}]
 
-    # each load net's two tracks joined beyond the right end
-    set joint [expr {max($block_right, $out_x + 7 * $pitch) + 1.0}]
+    # load channel above the capacitors: the joints between the two strips
+    # of each load, then the loads' outputs
+    set loads [list vss ${p}_mid1p ${p}_mid1n vss ${p}_mid2p ${p}_mid2n vss ${p}_mid3p ${p}_mid3n \
+        vss ${p}_out1p ${p}_out1n vss ${p}_out2p ${p}_out2n vss outp outn vss]
+    set top_high [channel [expr {$y_cap + $tallest + $margin}] $loads high]
+    set high_shields [shields high]
+    set strap_vss [lindex $high_shields end]
+
+    # Load resistors across the top, strips horizontal, each load in two
+    # strips in series. Each cell's four strips sit in the order p n n p with
+    # dummies at both ends of the array. Every strip carries its current from
+    # left to right, so the first strip of a load ends on the right and the
+    # second starts on the left, and the joint between them runs through the
+    # load channel. The strips are placed one by one at 1.2 um instead of the
+    # generator's 0.83 um, so that an li shield fits between their heads.
+    set strip [expr {$load / 2.0}]
+    set y_res [expr {$top_high + $margin + 6.5 * $strip_pitch + 0.8}]
+    set rows [list dummy]
+    foreach c {1 2 3} {
+        lappend rows [list $c p 1] [list $c n 1] [list $c n 2] [list $c p 2]
+    }
+    lappend rows dummy
+    # Strip ends leave in a staircase, one column a row, so no strap crosses
+    # a strap of another pair. The two strips that end on one net pair lie
+    # side by side (a cell's first strips p n at the bottom of its group, its
+    # second strips n p at the top), and their straps and columns are drawn
+    # alike: both straps run to the farther column and both columns start
+    # above the upper strip, so each crosses the other once. Shields separate
+    # these groups, each down its own vss column. The array sits off centre
+    # by the difference between the two staircases.
+    set groups [list {0}]
+    foreach base {1 5 9} {
+        lappend groups [list $base [expr {$base + 1}]] [list [expr {$base + 2}] [expr {$base + 3}]]
+    }
+    lappend groups {13}
+    set left_steps 0
+    foreach group $groups {
+        set row [lindex $rows [lindex $group 0]]
+        if {$row eq "dummy" || [lindex $row 2] == 2} {
+            incr left_steps [llength $group]
+        }
+    }
+    set left_reach [expr {1.7 + 0.9 + ($left_steps + [llength $groups]) * $pitch}]
+    set right_reach [expr {2.6 + (14 + [llength $groups]) * $pitch}]
+    set middle_res [expr {max($middle + ($left_reach - $right_reach) / 2.0, $strip / 2.0 + $left_reach + 0.5)}]
+    for {set s 0} {$s < 14} {incr s} {
+        place X${P}R$s [generate sky130_fd_pr__res_high_po_0p35 l $strip nx 1 guard 0] \
+            $middle_res [expr {$y_res + ($s - 6.5) * $strip_pitch}] 90
+    }
+    set left_end [expr {$middle_res - $strip / 2.0}]
+    set right_end [expr {$middle_res + $strip / 2.0}]
+    set vdd_x [expr {$left_end - 1.7}]
+    set right_x [expr {$right_end + 2.6}]
+    set left_x [expr {$vdd_x - 0.9}]
+    foreach group $groups {
+        set top_y [expr {$y_res + ([lindex $group end] - 6.5) * $strip_pitch}]
+        set column_top [expr {[llength $group] > 1 ? $top_y + 0.3 : $top_y}]
+        set right_far [expr {$right_x + ([llength $group] - 1) * $pitch}]
+        set left_far [expr {$left_x - ([llength $group] - 1) * $pitch}]
+        foreach s $group {
+            set y [expr {$y_res + ($s - 6.5) * $strip_pitch}]
+            set row [lindex $rows $s]
+            if {$row eq "dummy"} {
+                set left_net $strap_vss
+                set right_net $strap_vss
+            } else {
+                lassign $row c side part
+                set mid ${p}_mid$c$side
+                set out [expr {$c == 3 ? "out$side" : "${p}_out$c$side"}]
+                set left_net [expr {$part == 1 ? "vdd" : $mid}]
+                set right_net [expr {$part == 1 ? $mid : $out}]
+            }
+            set reach_out [expr {[llength $group] > 1 ? 0.3 : 0.0}]
+
+            rect m1 $right_end [expr {$y - 0.13}] [expr {$right_far + $reach_out}] [expr {$y + 0.13}]
+            tie $right_x $y $right_net high
+            stub $right_x $y $column_top
+            set right_x [expr {$right_x + $pitch}]
+
+            if {$left_net eq "vdd"} {
+                via via1 $vdd_x $y 0.26
+            } else {
+                rect m1 [expr {$left_far - $reach_out}] [expr {$y - 0.13}] $left_end [expr {$y + 0.13}]
+                tie $left_x $y $left_net high
+                stub $left_x $y $column_top
+                set left_x [expr {$left_x - $pitch}]
+            }
+        }
+
+        # shield above the group, down its own vss column on each side
+        # The strips' heads are li and poly, which a met1 shield leaves
+        # exposed, so an li shield runs between the heads as well.
+        if {$group ne [lindex $groups end]} {
+            set y_shield [expr {$top_y + $strip_pitch / 2.0}]
+            rect m1 $right_end [expr {$y_shield - 0.08}] $right_x [expr {$y_shield + 0.08}]
+            tie $right_x $y_shield $strap_vss high
+            rect m1 $left_x [expr {$y_shield - 0.08}] $left_end [expr {$y_shield + 0.08}]
+            tie $left_x $y_shield $strap_vss high
+            foreach {x1 x2} [list [expr {$right_end - 0.3}] [expr {$right_end + 2.4}] \
+                [expr {$left_end - 2.4}] [expr {$left_end + 0.3}]] {
+                rect li $x1 [expr {$y_shield - 0.085}] $x2 [expr {$y_shield + 0.085}]
+            }
+            foreach x [list [expr {$right_end + 2.315}] [expr {$left_end - 2.315}]] {
+                box [um [expr {$x - 0.085}]] [um [expr {$y_shield - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y_shield + 0.085}]]
+                sky130::mcon_draw
+            }
+            set right_x [expr {$right_x + $pitch}]
+            set left_x [expr {$left_x - $pitch}]
+        }
+    }
+    set out_x $right_x
+
+    # vdd: the bar on the strips' left ends, over the array to the left edge,
+    # and down to the n-well ring's tap
+    set vdd_low [expr {$y_res - 5.5 * $strip_pitch - 0.18}]
+    set vdd_top [expr {$y_res + 6.5 * $strip_pitch + 0.8}]
+    rect m2 [expr {$vdd_x - 0.15}] $vdd_low [expr {$vdd_x + 0.15}] [expr {$vdd_top + 0.15}]
+    via via1 $vdd_x $vdd_top 0.26
+    rect m1 [expr {$vdd_left - 0.15}] [expr {$vdd_top - 0.15}] [expr {$vdd_x + 0.15}] [expr {$vdd_top + 0.15}]
+    via via1 $vdd_left $vdd_top 0.26
+    rect m2 [expr {$vdd_left - 0.15}] $y_ring_tap [expr {$vdd_left + 0.15}] $vdd_top
+    via via1 $vdd_left $y_ring_tap 0.26
+    pin vdd m2 $vdd_x $y_res
+
+    # Each output's three tracks are joined beyond the right end, with a vss
+    # strap on both sides of every pair of joints.
+    set joint [expr {max($block_right, $out_x, $cap_right) + 1.0}]
+    set low_shields [shields low]
+    set joints [list vss ${p}_out1p ${p}_out1n vss ${p}_out2p ${p}_out2n vss outp outn vss]
     set k 0
-    foreach net [lrange $loads 0 5] {
+    foreach net $joints {
         set x [expr {$joint + $k * $pitch}]
-        via via1 $x $track($net,low) 0.26
-        reach $net low $x
-        drop $x $track($net,low) $net high
+        if {$net eq "vss"} {
+            foreach name $low_shields {
+                via via1 $x $track($name,low) 0.26
+            }
+            foreach name [shields cap] {
+                via via1 $x $track($name,cap) 0.26
+            }
+            foreach name $high_shields {
+                via via1 $x $track($name,high) 0.26
+            }
+            stub $x $track([lindex $low_shields 0],low) $track($strap_vss,high)
+        } else {
+            set other $partner($net)
+            foreach band {low cap high} {
+                via via1 $x $track($net,$band) 0.26
+                reach $net $band $x
+            }
+            stub $x [expr {min($track($net,low), $track($other,low))}] [expr {max($track($net,high), $track($other,high))}]
+        }
         incr k
     }
 
     # vss spine on the left, joining the vss tracks
-    set spine [expr {min(0.0, $dummy_x) - 1.0}]
-    foreach {net band} {vss_bottom low vss_mirror low vss_cascode low vss low vss high} {
-        via via1 $spine $track($net,$band) 0.26
-        reach $net $band $spine
+    foreach net {vss_bottom vss_mirror vss_cascode} {
+        via via1 $spine $track($net,low) 0.26
+        reach $net low $spine
     }
-    stub $spine $track(vss_bottom,low) $track(vss,high)
+    foreach name $low_shields {
+        via via1 $spine $track($name,low) 0.26
+    }
+    foreach name [concat [shields cap] $high_shields] {
+        set band [lindex [split $name .] 1]
+        via via1 $spine $track($name,$band) 0.26
+    }
+    stub $spine $track(vss_bottom,low) $track($strap_vss,high)
 
-    # substrate taps under every vss track below the resistors
-    foreach net {vss_bottom vss_mirror vss_cascode vss} {
+    # substrate taps under every vss track below the capacitors
+    foreach net [concat {vss_bottom vss_mirror vss_cascode} $low_shields] {
         tap $net [expr {$spine + 0.4}] $block_right
         reach $net low $block_right
     }
@@ -358,12 +627,13 @@ proc draw_stage {top p sizes} {
         reach $net low -0.3
         pin $net m1 -0.3 $track($net,low)
     }
-    set right [expr {$joint + 6 * $pitch}]
+    set right [expr {$joint + [llength $joints] * $pitch}]
     foreach net {outp outn} {
         reach $net low $right
         pin $net m1 $right $track($net,low)
     }
-    lines
+    lines [list inp inn fbp fbn ${p}_out1p ${p}_out1n ${p}_out2p ${p}_out2n outp outn \
+        ${p}_mid1p ${p}_mid1n ${p}_mid2p ${p}_mid2n ${p}_mid3p ${p}_mid3n] $spine
 
     gds write $top.gds
 }
@@ -371,17 +641,17 @@ proc draw_stage {top p sizes} {
 # Tails and cascodes are fingers of the bias diode's own unit (W=8), so each
 # tail is an exact multiple of the diode at every corner.
 draw_stage chala_stage1 s1 {
-    pair 7 feedback_pair 1.87 feedback_length 2
+    pair 7 feedback_pair 1.71 feedback_length 2
     cascode 8 cascode_nf 3 mirror 8 mirror_nf 3
-    feedback_cascode 6.5 feedback_cascode_nf 1 feedback_mirror 6.5 feedback_mirror_nf 1
-    load 60.4 capacitors {8.2 8.25 7.5}
+    feedback_cascode 5.94 feedback_cascode_nf 1 feedback_mirror 5.94 feedback_mirror_nf 1
+    load 64.54 capacitors {7.93 7.98 7.26}
 }
 
 draw_stage chala_stage2 s2 {
-    pair 9.35 feedback_pair 2.8 feedback_length 2
+    pair 9.35 feedback_pair 2.54 feedback_length 2
     cascode 8 cascode_nf 4 mirror 8 mirror_nf 4
-    feedback_cascode 9.7 feedback_cascode_nf 1 feedback_mirror 9.7 feedback_mirror_nf 1
-    load 43.4 capacitors {6.25 6.35 3.65}
+    feedback_cascode 8.79 feedback_cascode_nf 1 feedback_mirror 8.79 feedback_mirror_nf 1
+    load 46.87 capacitors {6.01 6.11 3.51}
 }
 
 quit -noprompt

@@ -119,17 +119,71 @@ and a `start` during a search restarts it. `start` must not be given within
 ## Drawn stages
 
 `layout/chala_stages.tcl` places and straps both gain stages in Magic from
-the kit's device generators: common-centroid input pairs with dummies, the
-six loads of a stage interdigitated in one res_high_po array with dummies
-at both ends, the split pole capacitors in one MIM row, and the tail
-mirrors and cascodes in rows beside their pairs. `make layout` writes the
-GDS under `build/layout/`. Each stage's configuration runs DRC (no errors)
-and LVS (match) against its cell file. From those runs:
+the kit's device generators, and `make layout` writes their GDS under
+`build/layout/`. Each stage is drawn in rows from the bottom up: the tail
+mirrors, the cascodes, the pairs, the signal channel, the pole capacitors
+over a channel of their own, the load channel and the load resistors.
 
-| Stage | Area (`CELL.area_um2`) | Extracted wiring (`CELL.wiring_fF`) | Picture |
-|---|---|---|---|
-| `chala_stage1` | 5166 um2 | 317 fF | `doc/chala_stage1.png` |
-| `chala_stage2` | 5996 um2 | 326 fF | `doc/chala_stage2.png` |
+Every pair is common-centroid (D A B B A D) with a dummy at each end, and
+within each half the two drains face each other, so both sides see a
+source on one hand and the other side's drain on the other. The three cell
+pairs of a stage sit in one deep n-well. Its n-well ring on vdd and an
+n-well wall between neighbouring pairs leave each pair an isolated p-well,
+tapped to the pair's own common source (`s1_src1` and so on), and the
+dummies there are tied whole to that source. The feedback pair stays on
+the substrate with its body on vss.
+
+Each load is two res_high_po strips in series, and every strip carries its
+current from left to right. The twelve strips and two dummies form one
+array in which each cell's strips run 1p 1n 1n 1p (for example the first
+strip of `s1_out1p`'s load, then `s1_out1n`'s first and second, then
+`s1_out1p`'s second). The pole capacitors are split into halves with
+swapped plates, in one row 1A 2A 3A 3B 2B 1B with the B halves mirrored.
+
+The routing is drawn so that both sides of a pair see the same
+surroundings, because any difference turns supply and substrate noise into
+signal. In every channel a vss shield runs on both sides of each pair, both
+tracks of a pair run exactly as far, and a strap onto one side carries on
+over the other side's track, so both sides have the same length of wire
+and the same crossings. The strip ends leave in a staircase of columns,
+the two strips that end on one pair side by side with alike straps, and
+vss shields in met1 and li between the groups. The array's strips sit at
+1.2 um instead of the generator's 0.83 um to make room for the li shields.
+
+Each stage's configuration runs DRC (no errors), LVS (match) against its
+cell file and the stage bench on the extraction at tt, ss_cold and
+ff_hot (`signoff run signoff/chala_stage1.toml` and `chala_stage2.toml`):
+
+| Stage | Area (`CELL.area_um2`) | Extracted wiring (`CELL.wiring_fF`) | Gain at 450 kHz, tt / ss_cold / ff_hot | Upper -3 dB frequency, tt / ss_cold / ff_hot | Picture |
+|---|---|---|---|---|---|
+| `chala_stage1` | 7667 um2 | 614 fF | 13.25 / 13.07 / 13.40 dB | 4.65 / 3.78 / 5.66 MHz | `doc/chala_stage1.png` |
+| `chala_stage2` | 8987 um2 | 671 fF | 12.26 / 11.89 / 12.55 dB | 8.83 / 7.45 / 10.36 MHz | `doc/chala_stage2.png` |
+
+Stage 2's gain at ff_hot lies 0.05 dB above its 12.5 dB ceiling, as it
+does on the schematic (12.54 dB). The isolated p-wells take 48 by 11 um in
+stage 1 and 57 by 14 um in stage 2 and add about 3 um to each stage's
+height. The shields doubled the wiring, which lowers the chain's upper edge
+at ss_hot from 3.52 MHz on the schematic to 3.15 MHz extracted and raises
+the peaking at ff_hot from 0.29 to 0.88 dB (`ac`, no mismatch).
+
+The `supply` bench puts 1 V of AC on vdd with both inputs held at zero
+through the 10 kohm source, and prints the differential output over the
+chain's own differential gain at 1 and 4 MHz. A symmetric schematic gives
+zero, so with no mismatch sample the figure is the drawn stages' own
+asymmetry. With both stages extracted (`signoff sim signoff/chala.toml
+supply --samples 0`):
+
+| Corner | 1 MHz | 4 MHz |
+|---|---|---|
+| tt | 36 uV/V | 141 uV/V |
+| ss_cold | 42 uV/V | 156 uV/V |
+| ss_hot | 42 uV/V | 154 uV/V |
+| ff_cold | 31 uV/V | 132 uV/V |
+| ff_hot | 31 uV/V | 129 uV/V |
+
+The first drawn stages gave 731 uV/V at 4 MHz and tt. The project row
+`supply_coupling` asks for at most 100 uV/V at 4 MHz and is not met yet
+(design notes, drawn stages).
 
 The pictures are drawn by `doc/plot_layout.py` (`make pictures`).
 
