@@ -41,7 +41,7 @@ XM1 outn gp tail tail sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 
 XM2 outp gn tail tail sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * loads and pole capacitors
-XRL1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=40.9 $ 41 kohm, centres the trim range on the stages' gains
+XRL1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=40.9 $ 42 kohm, centres the trim range on the stages' gains
 XRL2 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=40.9
 XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 $ brings each output to 1.11 pF, pole at 3.4 MHz
 XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9

@@ -23,12 +23,12 @@ XS1K1C s1_src1 vbc s1_tail1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 XS1T1A s1_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three 1 uA units, as in the bias diode
 XS1T1B s1_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1T1C s1_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1R1PA vdd s1_mid1p vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
-XS1R1PB s1_mid1p s1_out1p vss sky130_fd_pr__res_high_po_0p35 l=32.27
-XS1R1NA vdd s1_mid1n vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
-XS1R1NB s1_mid1n s1_out1n vss sky130_fd_pr__res_high_po_0p35 l=32.27
-XS1C1A s1_out1p s1_out1n sky130_fd_pr__cap_mim_m3_1 W=7.93 L=7.93 $ 4 MHz pole, with the cell 2 gates and wiring
-XS1C1B s1_out1n s1_out1p sky130_fd_pr__cap_mim_m3_1 W=7.93 L=7.93 $ second half, plates swapped
+XS1R1PA vdd s1_mid1p vss sky130_fd_pr__res_high_po_0p35 l=31.75 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R1PB s1_mid1p s1_out1p vss sky130_fd_pr__res_high_po_0p35 l=31.75
+XS1R1NA vdd s1_mid1n vss sky130_fd_pr__res_high_po_0p35 l=31.75 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R1NB s1_mid1n s1_out1n vss sky130_fd_pr__res_high_po_0p35 l=31.75
+XS1C1A s1_out1p s1_out1n sky130_fd_pr__cap_mim_m3_1 W=7.53 L=7.53 $ 4 MHz pole, with the cell 2 gates and wiring
+XS1C1B s1_out1n s1_out1p sky130_fd_pr__cap_mim_m3_1 W=7.53 L=7.53 $ second half, plates swapped
 
 * cell 2
 XS1M2PA s1_out2n s1_out1p s1_src2 s1_src2 sky130_fd_pr__nfet_01v8 W=7 L=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two units a side, 1.5 uA, body on the common source
@@ -41,12 +41,12 @@ XS1K2C s1_src2 vbc s1_tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 XS1T2A s1_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three 1 uA units, as in the bias diode
 XS1T2B s1_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1T2C s1_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1R2PA vdd s1_mid2p vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
-XS1R2PB s1_mid2p s1_out2p vss sky130_fd_pr__res_high_po_0p35 l=32.27
-XS1R2NA vdd s1_mid2n vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
-XS1R2NB s1_mid2n s1_out2n vss sky130_fd_pr__res_high_po_0p35 l=32.27
-XS1C2A s1_out2p s1_out2n sky130_fd_pr__cap_mim_m3_1 W=7.98 L=7.98 $ 4 MHz pole, with the cell 3 gates and wiring
-XS1C2B s1_out2n s1_out2p sky130_fd_pr__cap_mim_m3_1 W=7.98 L=7.98 $ second half, plates swapped
+XS1R2PA vdd s1_mid2p vss sky130_fd_pr__res_high_po_0p35 l=31.75 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R2PB s1_mid2p s1_out2p vss sky130_fd_pr__res_high_po_0p35 l=31.75
+XS1R2NA vdd s1_mid2n vss sky130_fd_pr__res_high_po_0p35 l=31.75 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R2NB s1_mid2n s1_out2n vss sky130_fd_pr__res_high_po_0p35 l=31.75
+XS1C2A s1_out2p s1_out2n sky130_fd_pr__cap_mim_m3_1 W=7.58 L=7.58 $ 4 MHz pole, with the cell 3 gates and wiring
+XS1C2B s1_out2n s1_out2p sky130_fd_pr__cap_mim_m3_1 W=7.58 L=7.58 $ second half, plates swapped
 
 * cell 3
 XS1M3PA outn s1_out2p s1_src3 s1_src3 sky130_fd_pr__nfet_01v8 W=7 L=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two units a side, 1.5 uA, body on the common source
@@ -59,12 +59,12 @@ XS1K3C s1_src3 vbc s1_tail3 vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 XS1T3A s1_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three 1 uA units, as in the bias diode
 XS1T3B s1_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1T3C s1_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1R3PA vdd s1_mid3p vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
-XS1R3PB s1_mid3p outp vss sky130_fd_pr__res_high_po_0p35 l=32.27
-XS1R3NA vdd s1_mid3n vss sky130_fd_pr__res_high_po_0p35 l=32.27 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
-XS1R3NB s1_mid3n outn vss sky130_fd_pr__res_high_po_0p35 l=32.27
-XS1C3A outp outn sky130_fd_pr__cap_mim_m3_1 W=7.26 L=7.26 $ 4 MHz pole, with the stage 2 gates and wiring
-XS1C3B outn outp sky130_fd_pr__cap_mim_m3_1 W=7.26 L=7.26 $ second half, plates swapped
+XS1R3PA vdd s1_mid3p vss sky130_fd_pr__res_high_po_0p35 l=31.75 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R3PB s1_mid3p outp vss sky130_fd_pr__res_high_po_0p35 l=31.75
+XS1R3NA vdd s1_mid3n vss sky130_fd_pr__res_high_po_0p35 l=31.75 $ 65 kohm in two strips, stage gain 13 dB with the pairs' bodies on their sources
+XS1R3NB s1_mid3n outn vss sky130_fd_pr__res_high_po_0p35 l=31.75
+XS1C3A outp outn sky130_fd_pr__cap_mim_m3_1 W=6.90 L=6.90 $ 4 MHz pole, with the stage 2 gates and wiring
+XS1C3B outn outp sky130_fd_pr__cap_mim_m3_1 W=6.90 L=6.90 $ second half, plates swapped
 
 * feedback pair into the cell 1 loads
 * At L=1 this pair's gm/ID moved 18 % more than the cells' between ss_cold

@@ -22,12 +22,12 @@ XS2T1A s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=1
 XS2T1B s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T1C s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T1D s2_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2R1PA vdd s2_mid1p vss sky130_fd_pr__res_high_po_0p35 l=23.435 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
-XS2R1PB s2_mid1p s2_out1p vss sky130_fd_pr__res_high_po_0p35 l=23.435
-XS2R1NA vdd s2_mid1n vss sky130_fd_pr__res_high_po_0p35 l=23.435 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
-XS2R1NB s2_mid1n s2_out1n vss sky130_fd_pr__res_high_po_0p35 l=23.435
-XS2C1A s2_out1p s2_out1n sky130_fd_pr__cap_mim_m3_1 W=6.01 L=6.01 $ 8 MHz pole, with the cell 2 gates and wiring
-XS2C1B s2_out1n s2_out1p sky130_fd_pr__cap_mim_m3_1 W=6.01 L=6.01 $ second half, plates swapped
+XS2R1PA vdd s2_mid1p vss sky130_fd_pr__res_high_po_0p35 l=23.05 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
+XS2R1PB s2_mid1p s2_out1p vss sky130_fd_pr__res_high_po_0p35 l=23.05
+XS2R1NA vdd s2_mid1n vss sky130_fd_pr__res_high_po_0p35 l=23.05 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
+XS2R1NB s2_mid1n s2_out1n vss sky130_fd_pr__res_high_po_0p35 l=23.05
+XS2C1A s2_out1p s2_out1n sky130_fd_pr__cap_mim_m3_1 W=5.41 L=5.41 $ 8 MHz pole, with the cell 2 gates and wiring
+XS2C1B s2_out1n s2_out1p sky130_fd_pr__cap_mim_m3_1 W=5.41 L=5.41 $ second half, plates swapped
 
 * cell 2
 XS2M2PA s2_out2n s2_out1p s2_src2 s2_src2 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
@@ -42,12 +42,12 @@ XS2T2A s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=1
 XS2T2B s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T2C s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T2D s2_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2R2PA vdd s2_mid2p vss sky130_fd_pr__res_high_po_0p35 l=23.435 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
-XS2R2PB s2_mid2p s2_out2p vss sky130_fd_pr__res_high_po_0p35 l=23.435
-XS2R2NA vdd s2_mid2n vss sky130_fd_pr__res_high_po_0p35 l=23.435 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
-XS2R2NB s2_mid2n s2_out2n vss sky130_fd_pr__res_high_po_0p35 l=23.435
-XS2C2A s2_out2p s2_out2n sky130_fd_pr__cap_mim_m3_1 W=6.11 L=6.11 $ 8 MHz pole, with the cell 3 gates and wiring
-XS2C2B s2_out2n s2_out2p sky130_fd_pr__cap_mim_m3_1 W=6.11 L=6.11 $ second half, plates swapped
+XS2R2PA vdd s2_mid2p vss sky130_fd_pr__res_high_po_0p35 l=23.05 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
+XS2R2PB s2_mid2p s2_out2p vss sky130_fd_pr__res_high_po_0p35 l=23.05
+XS2R2NA vdd s2_mid2n vss sky130_fd_pr__res_high_po_0p35 l=23.05 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
+XS2R2NB s2_mid2n s2_out2n vss sky130_fd_pr__res_high_po_0p35 l=23.05
+XS2C2A s2_out2p s2_out2n sky130_fd_pr__cap_mim_m3_1 W=5.50 L=5.50 $ 8 MHz pole, with the cell 3 gates and wiring
+XS2C2B s2_out2n s2_out2p sky130_fd_pr__cap_mim_m3_1 W=5.50 L=5.50 $ second half, plates swapped
 
 * cell 3
 XS2M3PA outn s2_out2p s2_src3 s2_src3 sky130_fd_pr__nfet_01v8 W=9.35 L=1 ad=2.7115 as=2.7115 pd=19.28 ps=19.28 $ two units a side, 2 uA, body on the common source
@@ -62,12 +62,12 @@ XS2T3A s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=1
 XS2T3B s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T3C s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2T3D s2_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2R3PA vdd s2_mid3p vss sky130_fd_pr__res_high_po_0p35 l=23.435 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
-XS2R3PB s2_mid3p outp vss sky130_fd_pr__res_high_po_0p35 l=23.435
-XS2R3NA vdd s2_mid3n vss sky130_fd_pr__res_high_po_0p35 l=23.435 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
-XS2R3NB s2_mid3n outn vss sky130_fd_pr__res_high_po_0p35 l=23.435
-XS2C3A outp outn sky130_fd_pr__cap_mim_m3_1 W=3.51 L=3.51 $ 8 MHz pole, with the output and DCOC load
-XS2C3B outn outp sky130_fd_pr__cap_mim_m3_1 W=3.51 L=3.51 $ second half, plates swapped
+XS2R3PA vdd s2_mid3p vss sky130_fd_pr__res_high_po_0p35 l=23.05 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
+XS2R3PB s2_mid3p outp vss sky130_fd_pr__res_high_po_0p35 l=23.05
+XS2R3NA vdd s2_mid3n vss sky130_fd_pr__res_high_po_0p35 l=23.05 $ 47.5 kohm in two strips, stage gain 12 dB with the pairs' bodies on their sources
+XS2R3NB s2_mid3n outn vss sky130_fd_pr__res_high_po_0p35 l=23.05
+XS2C3A outp outn sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 $ 8 MHz pole, with the output and DCOC load
+XS2C3B outn outp sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 $ second half, plates swapped
 
 * feedback pair into the cell 1 loads
 * At L=1 this pair's gm/ID moved 18 % more than the cells' between ss_cold

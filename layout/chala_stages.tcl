@@ -644,14 +644,14 @@ draw_stage chala_stage1 s1 {
     pair 7 feedback_pair 1.71 feedback_length 2
     cascode 8 cascode_nf 3 mirror 8 mirror_nf 3
     feedback_cascode 5.94 feedback_cascode_nf 1 feedback_mirror 5.94 feedback_mirror_nf 1
-    load 64.54 capacitors {7.93 7.98 7.26}
+    load 63.50 capacitors {7.53 7.58 6.90}
 }
 
 draw_stage chala_stage2 s2 {
     pair 9.35 feedback_pair 2.54 feedback_length 2
     cascode 8 cascode_nf 4 mirror 8 mirror_nf 4
     feedback_cascode 8.79 feedback_cascode_nf 1 feedback_mirror 8.79 feedback_mirror_nf 1
-    load 46.87 capacitors {6.01 6.11 3.51}
+    load 46.10 capacitors {5.41 5.50 3.16}
 }
 
 quit -noprompt
