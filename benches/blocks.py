@@ -1,5 +1,6 @@
 """Block runs of the whole circuit in ngspice, reduced to the model's parameters."""
 
+import cmath
 import math
 import os
 import re
@@ -12,17 +13,17 @@ import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MIDBAND = 450e3
 
-# mirror tree: the input cell's tail as a share of nominal, and each
-# stage's cell and feedback tails in bias units
-TRIM_BASE = 0.70
-TRIM_STEP = 0.04
+# mirror tree: each stage's cell and feedback tails in bias units
 STAGE1_UNITS = (3.0, 0.4)
 STAGE2_UNITS = (4.0, 0.6)
+
+# trim codes that the block run measures: both ends and each leg alone
+TRIM_CODES = (0, 1, 2, 4, 8, 15)
 
 # nets of every wrdata file of the sweeps, in order
 NETS = ("source", "gate", "input", "s1_node1", "s1_node2", "s1_out", "s1_feedback",
         "s2_node1", "s2_node2", "s2_out", "s2_feedback", "filter", "sense")
-CODE_NETS = ("source", "gate", "input", "filter", "output")
+CODE_NETS = ("source", "output")
 
 
 class BlockError(Exception):
@@ -58,9 +59,52 @@ def run_icarus(folder, params, sources, names, options=()):
     return echoed(result.stdout, names)
 
 
-def input_tail(code):
-    """Input cell tail as a fraction of nominal at a trim code."""
-    return TRIM_BASE + TRIM_STEP * code
+def trim_law(gains, low=0.3, high=1.5):
+    """The input cell's trim law from the gain at codes 0, 1, 2, 4, 8 and 15.
+
+    The gain goes as the tail current to the power alpha, and the legs'
+    currents add. Each code's tail, in units of code 8's, is (g / g8)^(1/alpha),
+    and alpha is the exponent under which the four legs add up to code 15.
+    Returns alpha, the base tail and the four legs' tails.
+    """
+    for code in TRIM_CODES:
+        if not gains.get(code, 0) > 0:
+            raise BlockError(f"no input cell gain at trim code {code}")
+
+    def tail(code, alpha):
+        return (gains[code] / gains[8]) ** (1 / alpha)
+
+    def excess(alpha):
+        return sum(tail(1 << leg, alpha) for leg in range(4)) - 3 * tail(0, alpha) - tail(15, alpha)
+
+    if excess(low) * excess(high) > 0:
+        raise BlockError("the legs add up to code 15 under no exponent from "
+                         f"{low} to {high}: gains {gains}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if excess(low) * excess(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    alpha = (low + high) / 2
+    base = tail(0, alpha)
+    legs = [tail(1 << leg, alpha) - base for leg in range(4)]
+    if base <= 0 or min(legs) <= 0:
+        raise BlockError(f"trim law with a leg of no weight: base {base:.4f}, legs {legs}")
+    return alpha, base, legs
+
+
+def trim_tail(code, base, legs):
+    """Input cell tail at a trim code, in units of code 8's."""
+    return base + sum(weight for leg, weight in enumerate(legs) if code >> leg & 1)
+
+
+def excess_pole(measured, modelled, frequency=MIDBAND):
+    """The real pole that accounts for the lag of `measured` beyond `modelled`."""
+    lag = cmath.phase(modelled / measured)
+    if not 0 < lag < math.pi / 2:
+        raise BlockError(f"{lag:.4f} rad of excess lag at {frequency:g} Hz: no real pole fits it")
+    return frequency / math.tan(lag)
 
 
 def write_deck(folder, body, header, netlist, settings):
@@ -196,12 +240,18 @@ def cell_fit(frequency, transfer, low=10e3):
 
 def fit(folder, text):
     """The model's parameters and the transistors' own figures from one block run."""
-    drops = echoed(text, ["in_drop_0", "in_drop_8", "in_drop_15", "s1_drop1", "s1_drop2",
-                          "s1_drop3", "s2_drop1", "s2_drop2", "s2_drop3", "idd_ua",
-                          "tran_in_drop"])
+    drops = echoed(text, ["in_drop_8", "s1_drop1", "s1_drop2", "s1_drop3", "s2_drop1",
+                          "s2_drop2", "s2_drop3", "idd_ua", "tran_in_drop"]
+                   + [f"code_drop_{code}" for code in TRIM_CODES])
     if abs(drops["tran_in_drop"] - drops["in_drop_8"]) > 5e-3:
         raise BlockError(f"operating point differs from the transient start: input cell drop "
                          f"{drops['in_drop_8']:.4f} V against {drops['tran_in_drop']:.4f} V")
+
+    # The code sweep must come back to the first operating point, or a reset
+    # lost the sample's mismatch or the bias.
+    if abs(drops["code_drop_8"] - drops["in_drop_8"]) > 1e-4:
+        raise BlockError(f"code 8 after the code sweep's resets gives an input cell drop of "
+                         f"{drops['code_drop_8']:.5f} V against {drops['in_drop_8']:.5f} V")
 
     frequency, driven = read_complex(os.path.join(folder, "ac_input.txt"), NETS)
     _, stage1 = read_complex(os.path.join(folder, "ac_stage1.txt"), NETS)
@@ -215,9 +265,12 @@ def fit(folder, text):
 
     # high-pass, from the source
     highpass = [g / s for g, s in zip(driven["gate"], driven["source"])]
-    params["HP_GAIN"] = abs(at_frequency(frequency, highpass, MIDBAND))
-    params["HP_POLE_HZ"] = corner_frequency(frequency, highpass,
-                                            params["HP_GAIN"], "down")
+    # The gain at 450 kHz still carries 0.005 dB of the high-pass's own
+    # roll-off, which the model applies again, so it is taken out.
+    midband = abs(at_frequency(frequency, highpass, MIDBAND))
+    params["HP_POLE_HZ"] = corner_frequency(frequency, highpass, midband, "down")
+    params["HP_GAIN"] = midband * math.hypot(1, params["HP_POLE_HZ"] / MIDBAND)
+    params["HP_POLE_HZ"] = corner_frequency(frequency, highpass, params["HP_GAIN"], "down")
 
     # input cell and offset feed, separated by the offset injection
     input_cell, offset_feed = [], []
@@ -232,6 +285,17 @@ def fit(folder, text):
     lowpass = [f / s for f, s in zip(offset["filter"], offset["sense"])]
     params["OFFSET_LP_GAIN"] = abs(lowpass[0])
     params["OFFSET_LP_HZ"] = corner_frequency(frequency, lowpass, lowpass[0], "up")
+
+    # The offset loop still has a loop gain near 0.07 at midband, at a phase
+    # where its lag sets about 0.1 dB of the chain's gain. Both its paths lag
+    # beyond their main poles (the feed pair's and the low-pass's spread
+    # resistance), and each lag is kept as a pole of its own.
+    feed = -at_frequency(frequency, offset_feed, MIDBAND)
+    params["OFFSET_FEED_HZ"] = excess_pole(
+        feed, params["OFFSET_GAIN"] / complex(1, MIDBAND / params["IN_POLE_HZ"]))
+    params["OFFSET_LP_EXCESS_HZ"] = excess_pole(
+        at_frequency(frequency, lowpass, MIDBAND),
+        params["OFFSET_LP_GAIN"] / complex(1, MIDBAND / params["OFFSET_LP_HZ"]))
 
     # each stage: cell 1 and the feedback pair share a load
     for stage, injected, stage_in in (("S1", stage1, "input"), ("S2", stage2, "s1_out")):
@@ -250,18 +314,20 @@ def fit(folder, text):
         params[f"{stage}_GAIN2"], params[f"{stage}_POLE2_HZ"] = cell_fit(frequency, second)
         params[f"{stage}_GAIN3"], params[f"{stage}_POLE3_HZ"] = cell_fit(frequency, third)
 
-    # trim scaling of the input cell, from its gain at codes 0 and 15
+    # Trim law, leg by leg, from the chain's gain at 450 kHz. The code also
+    # moves stage 1's input common mode, so the chain steps up to 0.015 dB
+    # apart from the input cell's own gain, and the law takes the chain's.
     gains = {}
-    for code in (0, 15):
-        _, code_driven = read_complex(os.path.join(folder, f"ac_code{code}_input.txt"), CODE_NETS)
-        _, code_offset = read_complex(os.path.join(folder, f"ac_code{code}_offset.txt"), CODE_NETS)
-        x, _ = solve_pair(point(code_driven, 0), point(code_offset, 0), "input", "gate", "filter")
-        gains[code] = abs(x)
-    params["IN_ALPHA"] = math.log(gains[15] / gains[0]) / math.log(input_tail(15) / input_tail(0))
+    for code in TRIM_CODES:
+        _, chain = read_complex(os.path.join(folder, f"ac_code{code}.txt"), CODE_NETS)
+        gains[code] = abs(chain["output"][0] / chain["source"][0])
+    params["IN_ALPHA"], params["IN_TAIL_BASE"], legs = trim_law(gains)
+    for leg, weight in enumerate(legs):
+        params[f"IN_TAIL_LEG{leg}"] = weight
 
     # limiting: each tail times its load, from the load drops
-    per_code = 2 * (drops["in_drop_15"] - drops["in_drop_0"]) / (input_tail(15) - input_tail(0))
-    params["IN_SWING"] = per_code * input_tail(8)
+    tails = {code: trim_tail(code, params["IN_TAIL_BASE"], legs) for code in (0, 15)}
+    params["IN_SWING"] = 2 * (drops["code_drop_15"] - drops["code_drop_0"]) / (tails[15] - tails[0])
     params["OFFSET_SWING"] = 2 * drops["in_drop_8"] - params["IN_SWING"]
     for stage, (cell_units, feedback_units) in (("S1", STAGE1_UNITS), ("S2", STAGE2_UNITS)):
         prefix = stage.lower()

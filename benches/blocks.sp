@@ -72,41 +72,21 @@ alter @voffset_n[acphase] = 180
 ac dec 40 100 100meg
 wrdata ac_offset.txt v(src_p)-v(src_n) v(xdut.xinput.gp)-v(xdut.xinput.gn) v(xdut.in_outp)-v(xdut.in_outn) v(xdut.xstage1.s1_out1p)-v(xdut.xstage1.s1_out1n) v(xdut.xstage1.s1_out2p)-v(xdut.xstage1.s1_out2n) v(xdut.s1_outp)-v(xdut.s1_outn) v(s1_fbp)-v(s1_fbn) v(xdut.xstage2.s2_out1p)-v(xdut.xstage2.s2_out1n) v(xdut.xstage2.s2_out2p)-v(xdut.xstage2.s2_out2n) v(outp)-v(outn) v(s2_fbp)-v(s2_fbn) v(xdut.xdcoc.fp)-v(xdut.xdcoc.fn) v(dc_senp)-v(dc_senn)
 
-* the input cell at both ends of the trim, at 450 kHz
-* (reset restores every source's ac settings and the deck's temperature)
-alterparam trim_code = 0
-reset
-option temp = $run_temp
-op
-let in_drop = v(vdd) - (v(xdut.in_outp) + v(xdut.in_outn))/2
-echo "in_drop_0 = $&in_drop"
-ac lin 1 450k 450k
-wrdata ac_code0_input.txt v(src_p)-v(src_n) v(xdut.xinput.gp)-v(xdut.xinput.gn) v(xdut.in_outp)-v(xdut.in_outn) v(xdut.xdcoc.fp)-v(xdut.xdcoc.fn) v(outp)-v(outn)
-alter @vsource_p[acmag] = 0
-alter @vsource_n[acmag] = 0
-alter @voffset_p[acmag] = 0.5
-alter @voffset_n[acmag] = 0.5
-alter @voffset_n[acphase] = 180
-ac lin 1 450k 450k
-wrdata ac_code0_offset.txt v(src_p)-v(src_n) v(xdut.xinput.gp)-v(xdut.xinput.gn) v(xdut.in_outp)-v(xdut.in_outn) v(xdut.xdcoc.fp)-v(xdut.xdcoc.fn) v(outp)-v(outn)
+* the chain at both ends of the trim and at each single-leg code, at 450 kHz
+* (reset restores every source's ac settings and the deck's temperature,
+* and keeps the sample's mismatch)
+foreach code 0 1 2 4 8 15
+  alterparam trim_code = $code
+  reset
+  option temp = $run_temp
+  op
+  let in_drop = v(vdd) - (v(xdut.in_outp) + v(xdut.in_outn))/2
+  echo "code_drop_$code = $&in_drop"
+  ac lin 1 450k 450k
+  wrdata ac_code{$code}.txt v(src_p)-v(src_n) v(outp)-v(outn)
+end
 
-alterparam trim_code = 15
-reset
-option temp = $run_temp
-op
-let in_drop = v(vdd) - (v(xdut.in_outp) + v(xdut.in_outn))/2
-echo "in_drop_15 = $&in_drop"
-ac lin 1 450k 450k
-wrdata ac_code15_input.txt v(src_p)-v(src_n) v(xdut.xinput.gp)-v(xdut.xinput.gn) v(xdut.in_outp)-v(xdut.in_outn) v(xdut.xdcoc.fp)-v(xdut.xdcoc.fn) v(outp)-v(outn)
-alter @vsource_p[acmag] = 0
-alter @vsource_n[acmag] = 0
-alter @voffset_p[acmag] = 0.5
-alter @voffset_n[acmag] = 0.5
-alter @voffset_n[acphase] = 180
-ac lin 1 450k 450k
-wrdata ac_code15_offset.txt v(src_p)-v(src_n) v(xdut.xinput.gp)-v(xdut.xinput.gn) v(xdut.in_outp)-v(xdut.in_outn) v(xdut.xdcoc.fp)-v(xdut.xdcoc.fn) v(outp)-v(outn)
-
-* limited swing: a 400 mVpp tone at code 8
+* limited swing: a 0.4 V differential tone at code 8
 alterparam trim_code = 8
 alterparam tone = 0.4
 reset

@@ -1,5 +1,6 @@
 """Trim bench: the search against this sample's model, replayed on its transistors."""
 
+import math
 import os
 import sys
 
@@ -10,16 +11,60 @@ ROOM_VDD = 1.8
 ROOM_TEMP = 27
 AIM_DB = 30.0
 
+# The tester's 2 mVpp tone reads about 0.14 dB above the small-signal gain,
+# because each stage's feedback pair starts to limit first and the loop
+# gain falls. The target sits that much plus half of the 0.34 dB step near
+# code 6 above 30 dB, so that the search lands on the nearest code.
+TARGET_DB = 30.31
+TIE_DB = 0.01
+
 
 def run_search(folder, params):
     """chala_trim against the model with the tester's comparison, in Icarus."""
     found = blocks.run_icarus(folder, params,
                               ["model/chala_model.sv", "rtl/chala_trim.sv", "rtl/tb/chala_tester.sv",
                                "benches/trim_tb.sv"],
-                              ["code", "comparisons", "model_gain_db"])
+                              ["code", "comparisons", "model_gain_db", "model_small_db"],
+                              [f"-Ptrim_tb.TARGET_DB={TARGET_DB}", f"-Ptrim_tb.TIE_DB={TIE_DB}"])
     if found["comparisons"] != 4:
         raise blocks.BlockError(f"the search took {found['comparisons']:g} comparisons, not 4")
-    return int(found["code"]), found["model_gain_db"]
+    if not 0 <= found["code"] <= 15 or found["code"] != int(found["code"]):
+        raise blocks.BlockError(f"the search ended on code {found['code']:g}")
+    return int(found["code"]), found["model_gain_db"], found["model_small_db"]
+
+
+def search(gains, target_db=TARGET_DB, tie_db=TIE_DB):
+    """The code that the SAR picks on a table of tester readings, one a code."""
+    if len(gains) != 16:
+        raise blocks.BlockError(f"{len(gains)} codes in the sweep, expected 16")
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if not gains[code | bit] > target_db + tie_db:
+            code |= bit
+    return code
+
+
+def nearest(gains, aim_db=AIM_DB):
+    """The code whose gain lies nearest the aim, the lower one on a tie."""
+    if len(gains) != 16:
+        raise blocks.BlockError(f"{len(gains)} codes in the sweep, expected 16")
+    return min(range(16), key=lambda code: (abs(gains[code] - aim_db), code))
+
+
+def tester_readings(gains, code, expansion_db):
+    """The tester's readings of a small-signal sweep, from the expansion at one code.
+
+    The expansion goes as the square of the output amplitude.
+    """
+    return [gain + expansion_db * 10 ** ((gain - gains[code]) / 10) for gain in gains]
+
+
+def law_error(params, gains, code, small_db):
+    """Worst model minus transistor gain over every code, the model's taken from its law."""
+    legs = [params[f"IN_TAIL_LEG{leg}"] for leg in range(4)]
+    tails = [blocks.trim_tail(other, params["IN_TAIL_BASE"], legs) for other in range(16)]
+    model = [small_db + 20 * params["IN_ALPHA"] * math.log10(tail / tails[code]) for tail in tails]
+    return max((m - g for m, g in zip(model, gains)), key=abs)
 
 
 def main():
@@ -33,7 +78,7 @@ def main():
     room = os.path.join(folder, "room")
     os.makedirs(room, exist_ok=True)
     params, transistors = blocks.extract(room, header, netlist, ROOM_VDD, ROOM_TEMP)
-    code, model_gain = run_search(room, params)
+    code, model_gain, model_small = run_search(room, params)
 
     # the same sample replayed on transistors
     deck = blocks.write_deck(folder, "replay.sp", header, netlist,
@@ -49,13 +94,22 @@ def main():
         raise blocks.BlockError(f"the replay's code 8 gives {room_gains[8]:.4f} dB against "
                                 f"{transistors['gain_db']:.4f} dB in the block run")
 
-    best = min(range(16), key=lambda k: abs(room_gains[k] - AIM_DB))
+    # the same search on the transistors, read as the tester would
+    best = nearest(room_gains)
+    expansion = model_gain - model_small
+    rule = search(tester_readings(room_gains, code, expansion))
+
     print(f"room_gain_db = {room_gains[code]:.4f}")
+    print(f"room_error_db = {abs(room_gains[code] - AIM_DB):.4f}")
     print(f"gain_db = {sweep['corner_gain']:.4f}")
     print(f"code = {code}")
     print(f"best_code = {best}")
     print(f"code_distance = {abs(code - best)}")
-    print(f"model_error_db = {model_gain - room_gains[code]:.4f}")
+    print(f"rule_code = {rule}")
+    print(f"rule_distance = {abs(code - rule)}")
+    print(f"model_error_db = {model_small - room_gains[code]:.4f}")
+    print(f"law_error_db = {law_error(params, room_gains, code, model_small):.4f}")
+    print(f"tester_expansion_db = {expansion:.4f}")
 
 
 if __name__ == "__main__":

@@ -283,6 +283,53 @@ default parameters is 30.21 dB, within the tester's 0.01 dB tie of the
 target, so the expectation and not the logic was wrong. The case now takes
 a target midway between two measured codes, as the other cases do.
 
+**The model read about 0.1 dB low at every corner.** At tt it gave
+30.608 dB at code 8 against 30.715 dB on the transistors (``signoff sim
+signoff/chala.toml model --corner tt``, stages extracted). We compared
+every block's transfer at 450 kHz with the model's, one at a time. The
+cells and stages agreed within 0.005 dB, but the offset loop did not. At
+450 kHz it still has a loop gain of about 0.07 at a phase near -125
+degrees, where it raises the chain's gain by about 0.4 dB. Both of its
+paths lag beyond their main poles, the feed pair into the input cell's
+loads by 0.08 rad and the low-pass by 0.09 rad (its res_high_po strings
+are spread RC lines), which in the model was worth 0.10 dB. Each lag fits a
+real pole near 5 MHz that holds at 100 kHz and 1 MHz as well, so the block
+runs now fit ``OFFSET_FEED_HZ`` and ``OFFSET_LP_EXCESS_HZ`` from the phase
+at 450 kHz and the model applies them. The high-pass gain was also taken
+at 450 kHz with 0.005 dB of its own roll-off in it, which the model
+applied a second time. The code-8 error at tt is now -0.011 dB, and the
+rest is spread over the stages' cell fits.
+
+**The model took the trim legs as exact.** It scaled the input cell's
+tail as 0.70 + 0.04 * code, while the drawn legs are widened devices with
+errors of their own, so the model's error moved with the code (-0.184 dB
+at code 7 and -0.113 dB at code 8 at ff_cold), and
+at ff_cold with no mismatch the search chose code 6 where the same rule on
+the transistors picks code 5. The block run now measures the chain's gain
+at codes 0, 1, 2, 4, 8 and 15 in the replayed sample's own session. The
+gain goes as the tail to the power alpha and the legs' currents add, so
+alpha is the exponent under which the four single-leg codes add up to
+code 15, and each leg's weight follows from it. At tt this gives a base of
+0.675 and legs of 0.0407, 0.0814, 0.1624 and 0.3249 of code 8's tail, with
+alpha 0.879, and the law then matches all 16 codes of the replay within
+0.003 dB. We take the chain's gain rather than the input cell's own,
+because the code also moves stage 1's input common mode, and the input
+cell's steps alone were up to 0.015 dB off the chain's.
+
+**The tester's tone reads the gain 0.14 dB high.** At 2 mVpp the output
+is about 30 mV, and each stage's feedback pair, whose tail is small, starts
+to limit, so the loop gain falls and the gain rises. On the transistors at
+tt, code 8, a transient gave +0.150 dB at 2 mVpp and +0.55 dB at 4 mVpp over
+the ac gain, and the model +0.154 and +0.54 dB, so the model has it right.
+The search therefore compares a reading 0.13 to 0.15 dB above the
+small-signal gain that the rows judge. With the exact law and the old
+30.2 dB target, the search on the 27 replayed sweeps of the tt, ss and ff
+trim runs ends one code below the nearest in 7 of them, the worst at
+0.28 dB under 30 dB. The target is now 30.31 dB,
+which is the expansion plus half of the 0.34 dB step near code 6. The trim
+bench prints the expansion (``tester_expansion_db``) and the code that the
+same search picks on the transistors' own sweep (``rule_code``).
+
 Benches and measurements
 ------------------------
 

@@ -17,6 +17,11 @@ module chala_model #(
 
   parameter real IN_GAIN = 2.03,
   parameter real IN_ALPHA = 0.9,
+  parameter real IN_TAIL_BASE = 0.686,
+  parameter real IN_TAIL_LEG0 = 0.039,
+  parameter real IN_TAIL_LEG1 = 0.078,
+  parameter real IN_TAIL_LEG2 = 0.157,
+  parameter real IN_TAIL_LEG3 = 0.314,
   parameter real IN_POLE_HZ = 3.4e6,
   parameter real IN_SWING = 0.168,
 
@@ -24,6 +29,8 @@ module chala_model #(
   parameter real OFFSET_SWING = 0.094,
   parameter real OFFSET_LP_GAIN = 1.0,
   parameter real OFFSET_LP_HZ = 1.7e3,
+  parameter real OFFSET_LP_EXCESS_HZ = 5.0e6,
+  parameter real OFFSET_FEED_HZ = 5.6e6,
 
   parameter real S1_GAIN1 = 2.2,
   parameter real S1_GAIN2 = 2.2,
@@ -70,9 +77,11 @@ module chala_model #(
   // constant-gm bias
   // Every tail mirrors the multiplier's unit, and every gm*R is a ratio of
   // res_high_po resistors, so gains and swings come from the block runs at
-  // each corner. The trim legs scale only the input cell's tail.
+  // each corner. The trim legs scale only the input cell's tail, and each
+  // leg's weight is measured, in units of code 8's tail.
   function automatic real input_tail(input logic [3:0] code);
-    input_tail = 0.70 + 0.04 * code;
+    input_tail = IN_TAIL_BASE + (code[0] ? IN_TAIL_LEG0 : 0.0) + (code[1] ? IN_TAIL_LEG1 : 0.0)
+                 + (code[2] ? IN_TAIL_LEG2 : 0.0) + (code[3] ? IN_TAIL_LEG3 : 0.0);
   endfunction
 
   real input_gain, input_swing;
@@ -86,6 +95,7 @@ module chala_model #(
 
   // states
   real highpass_state = 0.0, gate = 0.0, input_out = 0.0, filter = 0.0;
+  real offset_feed = 0.0, sensed = 0.0;
   real s1_node1 = 0.0, s1_node2 = 0.0, s1_out = 0.0;
   real s2_node1 = 0.0, s2_node2 = 0.0, s2_out = 0.0;
 
@@ -106,8 +116,8 @@ module chala_model #(
     gate = HP_GAIN * (vin - highpass_state);
 
     // input cell, with the offset loop's current in its loads
-    input_out = pole(input_out, pair(gate, input_gain, input_swing)
-                     - pair(filter, OFFSET_GAIN, OFFSET_SWING), IN_POLE_HZ);
+    offset_feed = pole(offset_feed, pair(filter, OFFSET_GAIN, OFFSET_SWING), OFFSET_FEED_HZ);
+    input_out = pole(input_out, pair(gate, input_gain, input_swing) - offset_feed, IN_POLE_HZ);
 
     // stage 1, fed back into its first load
     s1_node1 = pole(s1_node1, pair(input_out, S1_GAIN1, S1_SWING1)
@@ -122,7 +132,8 @@ module chala_model #(
     s2_out = pole(s2_out, pair(s2_node2, S2_GAIN3, S2_SWING3), S2_POLE3_HZ);
 
     // offset loop low-pass, sensing the output
-    filter = pole(filter, OFFSET_LP_GAIN * s2_out, OFFSET_LP_HZ);
+    sensed = pole(sensed, s2_out, OFFSET_LP_EXCESS_HZ);
+    filter = pole(filter, OFFSET_LP_GAIN * sensed, OFFSET_LP_HZ);
 
     vout = s2_out;
   end

@@ -52,9 +52,64 @@ class Fits(unittest.TestCase):
         with self.assertRaises(blocks.BlockError):
             blocks.solve_pair(run, dict(run), "y", "x", "fb")
 
-    def test_trim_tail(self):
-        self.assertAlmostEqual(blocks.input_tail(0), 0.70)
-        self.assertAlmostEqual(blocks.input_tail(15), 1.30)
+    def test_excess_pole(self):
+        modelled = 1.13 / complex(1, 450e3 / 3.3e6)
+        measured = modelled / complex(1, 450e3 / 5.6e6)
+        self.assertAlmostEqual(blocks.excess_pole(measured, modelled) / 5.6e6, 1.0, places=9)
+
+    def test_lead_fits_no_pole(self):
+        modelled = 1.13 / complex(1, 450e3 / 3.3e6)
+        with self.assertRaises(blocks.BlockError):
+            blocks.excess_pole(modelled * complex(1, 450e3 / 5.6e6), modelled)
+        with self.assertRaises(blocks.BlockError):
+            blocks.excess_pole(modelled, modelled)
+
+
+def law_gains(alpha, base, legs, scale=2.0):
+    return {code: scale * blocks.trim_tail(code, base, legs) ** alpha for code in blocks.TRIM_CODES}
+
+
+class TrimLaw(unittest.TestCase):
+    # unequal legs, as the narrow legs carry their own error
+    LEGS = [0.0412, 0.0797, 0.1633, 0.3210]
+    BASE = 1 - 0.3210
+
+    def test_known_law(self):
+        alpha, base, legs = blocks.trim_law(law_gains(0.87, self.BASE, self.LEGS))
+        self.assertAlmostEqual(alpha, 0.87, places=9)
+        self.assertAlmostEqual(base, self.BASE, places=9)
+        for found, leg in zip(legs, self.LEGS):
+            self.assertAlmostEqual(found, leg, places=9)
+
+    def test_every_code_from_its_legs(self):
+        alpha, base, legs = blocks.trim_law(law_gains(0.95, self.BASE, self.LEGS))
+        self.assertAlmostEqual(blocks.trim_tail(8, base, legs), 1.0, places=12)
+        self.assertAlmostEqual(blocks.trim_tail(7, base, legs),
+                               self.BASE + sum(self.LEGS[:3]), places=9)
+        self.assertAlmostEqual(blocks.trim_tail(0, base, legs), self.BASE, places=9)
+
+    def test_the_nominal_law_is_not_assumed(self):
+        nominal = [0.04 / 1.02, 0.08 / 1.02, 0.16 / 1.02, 0.32 / 1.02]
+        _, _, legs = blocks.trim_law(law_gains(0.9, self.BASE, self.LEGS))
+        self.assertGreater(abs(legs[0] - nominal[0]), 1e-3)
+
+    def test_missing_code_fails(self):
+        gains = law_gains(0.9, self.BASE, self.LEGS)
+        del gains[4]
+        with self.assertRaises(blocks.BlockError):
+            blocks.trim_law(gains)
+
+    def test_dead_leg_fails(self):
+        gains = law_gains(0.9, self.BASE, self.LEGS)
+        gains[1] = gains[0]
+        with self.assertRaises(blocks.BlockError):
+            blocks.trim_law(gains)
+
+    def test_legs_that_never_add_up_fail(self):
+        gains = law_gains(0.9, self.BASE, self.LEGS)
+        gains[15] = gains[0]
+        with self.assertRaises(blocks.BlockError):
+            blocks.trim_law(gains)
 
 
 class Readers(unittest.TestCase):

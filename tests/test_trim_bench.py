@@ -1,13 +1,18 @@
-"""Failure paths of rtl/run_bench.sh, with stand-in simulators."""
+"""The trim bench's search and figures, and failure paths of rtl/run_bench.sh."""
 
+import math
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 SCRIPT = os.path.join(ROOT, "rtl", "run_bench.sh")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import blocks  # noqa: E402
+import trim  # noqa: E402
 
 # tools that the script calls besides the simulators
 TOOLS = ["bash", "dirname", "mkdir", "grep", "sed", "tail"]
@@ -93,6 +98,86 @@ class RunBenchTest(unittest.TestCase):
         result = self.run_script()
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout.splitlines()[-2:], ["failures = 2", "unknown_outputs = 0"])
+
+
+def steps(first=28.0, step=0.3):
+    return [first + step * code for code in range(16)]
+
+
+class Search(unittest.TestCase):
+
+    def test_highest_code_at_or_below_the_target(self):
+        # 30.1 dB at code 7, 30.4 dB at code 8
+        self.assertEqual(trim.search(steps(), 30.31, 0.01), 7)
+        self.assertEqual(trim.search(steps(), 30.41, 0.01), 8)
+
+    def test_a_reading_within_the_tie_counts_as_low(self):
+        self.assertEqual(trim.search(steps(), 30.395, 0.01), 8)
+        self.assertEqual(trim.search(steps(), 30.385, 0.01), 7)
+
+    def test_ends_of_the_range(self):
+        self.assertEqual(trim.search(steps(), 20.0, 0.01), 0)
+        self.assertEqual(trim.search(steps(), 40.0, 0.01), 15)
+
+    def test_falling_gain_is_not_searched_as_rising(self):
+        # The SAR reads four codes only, so on a falling table it runs to
+        # code 15 and never finds the code near the target.
+        self.assertEqual(trim.search(steps()[::-1], 30.31, 0.01), 15)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            trim.search(steps()[:15])
+
+    def test_nearest_code(self):
+        self.assertEqual(trim.nearest(steps()), 7)
+        self.assertEqual(trim.nearest(steps(28.15)), 6)
+        self.assertEqual(trim.nearest(steps(27.85)), 7)
+        self.assertEqual(trim.nearest(steps(27.7)), 8)
+        with self.assertRaises(blocks.BlockError):
+            trim.nearest([])
+
+    def test_nearest_takes_the_lower_code_on_a_tie(self):
+        gains = [29.8, 30.2] + [31.0] * 14
+        self.assertEqual(trim.nearest(gains), 0)
+        self.assertEqual(trim.nearest(gains[::-1]), 14)
+
+
+class Figures(unittest.TestCase):
+
+    def test_expansion_follows_the_square_of_the_amplitude(self):
+        readings = trim.tester_readings(steps(), 7, 0.14)
+        self.assertAlmostEqual(readings[7], steps()[7] + 0.14)
+        # 0.3 dB higher is 1.072 times the power
+        self.assertAlmostEqual(readings[8] - steps()[8], 0.14 * 10 ** 0.03, places=9)
+        self.assertLess(readings[6] - steps()[6], 0.14)
+
+    def parameters(self, alpha=0.9):
+        legs = [0.04, 0.08, 0.16, 0.32]
+        params = {"IN_ALPHA": alpha, "IN_TAIL_BASE": 0.68}
+        params.update({f"IN_TAIL_LEG{leg}": weight for leg, weight in enumerate(legs)})
+        return params
+
+    def law(self, params, small_db, code):
+        legs = [params[f"IN_TAIL_LEG{leg}"] for leg in range(4)]
+        tails = [blocks.trim_tail(other, params["IN_TAIL_BASE"], legs) for other in range(16)]
+        return [small_db + 20 * params["IN_ALPHA"] * math.log10(tail / tails[code])
+                for tail in tails]
+
+    def test_law_matching_the_sweep(self):
+        params = self.parameters()
+        gains = self.law(params, 30.1, 7)
+        self.assertAlmostEqual(trim.law_error(params, gains, 7, 30.1), 0.0, places=12)
+        self.assertAlmostEqual(trim.law_error(params, gains, 7, 30.08), -0.02, places=12)
+
+    def test_worst_code_by_magnitude_either_sign(self):
+        params = self.parameters()
+        gains = self.law(params, 30.1, 7)
+        for low, high in ((-0.05, 0.03), (-0.03, 0.05)):
+            sweep = list(gains)
+            sweep[2] -= low
+            sweep[12] -= high
+            worst = low if abs(low) > abs(high) else high
+            self.assertAlmostEqual(trim.law_error(params, sweep, 7, 30.1), worst, places=12)
 
 
 if __name__ == "__main__":
