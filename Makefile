@@ -94,7 +94,8 @@ flow:
 	bash flow/run.sh
 
 # bit errors against input amplitude on the model, over a long Manchester
-# record at tt (outside CI)
+# record at tt, for a slicer that needs 50 mV and one of zero threshold
+# (outside CI)
 ber: layout
 	@rm -rf build/ber && mkdir -p build/ber
 	signoff sim signoff/chala.toml model --corner tt --out build/ber/blocks

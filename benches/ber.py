@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-AMPLITUDES_MVPP = (0.5, 1, 2, 3, 4, 5, 6, 10, 20, 40, 400)
+AMPLITUDES_MVPP = (0.2, 0.3, 0.5, 0.7, 1, 2, 3, 4, 5, 6, 10, 20, 40, 400)
 BITS = 2000
 INPUT_NOISE_UVRMS = 90.0
 SEED = 1
@@ -49,11 +49,12 @@ def echoed(text, name):
 
 
 def counts(text, amplitude, bits, noise_uvrms):
-    """Bits and errors of one run's output, checked against what it was given."""
+    """Bits and both slicers' errors of one run, checked against what it was given."""
     try:
         taken = float(echoed(text, "amplitude_mvpp"))
         counted = int(echoed(text, "bits"))
         errors = int(echoed(text, "errors"))
+        held_errors = int(echoed(text, "held_errors"))
         measured = float(echoed(text, "input_noise_uvrms"))
     except ValueError as error:
         raise BerError(f"not a number: {error}")
@@ -61,11 +62,12 @@ def counts(text, amplitude, bits, noise_uvrms):
         raise BerError(f"the bench ran at {taken} mVpp, not {amplitude}")
     if counted != bits:
         raise BerError(f"the bench counted {counted} bits, not {bits}")
-    if not 0 <= errors <= counted:
-        raise BerError(f"{errors} errors in {counted} bits")
+    for count in (errors, held_errors):
+        if not 0 <= count <= counted:
+            raise BerError(f"{count} errors in {counted} bits")
     if abs(measured - noise_uvrms) > NOISE_TOLERANCE * noise_uvrms + 1e-3:
         raise BerError(f"the input noise came to {measured} uVrms, not {noise_uvrms}")
-    return counted, errors
+    return counted, errors, held_errors
 
 
 def run(binary, amplitude, bits, noise_uvrms=INPUT_NOISE_UVRMS, seed=SEED):
@@ -134,10 +136,12 @@ def main(arguments):
     lines = [f"# corner {corner}, model parameters {options.parameters}, "
              f"input noise {options.input_noise_uvrms:g} uVrms from 10 kHz to 2 MHz, "
              f"seed {options.seed}",
-             "amplitude_mvpp,bits,errors,ber"]
-    for amplitude, (bits, errors) in zip(options.amplitudes, results):
-        lines.append(f"{amplitude:g},{bits},{errors},{errors / bits:.6g}")
-        print(f"ber {amplitude:g} mVpp: {errors} errors in {bits} bits")
+             "amplitude_mvpp,bits,errors,ber,held_errors,held_ber"]
+    for amplitude, (bits, errors, held_errors) in zip(options.amplitudes, results):
+        lines.append(f"{amplitude:g},{bits},{errors},{errors / bits:.6g},"
+                     f"{held_errors},{held_errors / bits:.6g}")
+        print(f"ber {amplitude:g} mVpp: {errors} errors at 50 mV, {held_errors} at zero threshold, "
+              f"in {bits} bits")
     with open(options.output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return 0

@@ -8,6 +8,7 @@ module ber_tb;
   parameter real LEAD_IN_NS = 300.0e3;
   parameter integer SKIP_BITS = 64;
   parameter real THRESHOLD_V = 0.050;
+  parameter real HOLD_THRESHOLD_V = 0.0;
   parameter real NOISE_LOW_HZ = 10.0e3;
   parameter real NOISE_HIGH_HZ = 2.0e6;
 
@@ -40,10 +41,19 @@ module ber_tb;
     prbs = {state[7:0], state[8] ^ state[4]};
   endfunction
 
+  // Two slicers read the same output. The first needs THRESHOLD_V either
+  // way and counts anything inside as an error. The second decides on the
+  // sign beyond HOLD_THRESHOLD_V and otherwise holds its last decision.
   function automatic integer slice(input real v);
     if (v >= THRESHOLD_V) slice = 1;
     else if (v <= -THRESHOLD_V) slice = -1;
     else slice = 0;
+  endfunction
+
+  function automatic integer hold_slice(input real v, input integer last);
+    if (v > HOLD_THRESHOLD_V) hold_slice = 1;
+    else if (v < -HOLD_THRESHOLD_V) hold_slice = -1;
+    else hold_slice = last;
   endfunction
 
   real amplitude_mvpp = AMPLITUDE_MVPP, noise_uvrms = INPUT_NOISE_UVRMS;
@@ -54,6 +64,7 @@ module ber_tb;
   real sigma, noise, level, from, target, t, into, next_decision;
   real band_low, band_high, band_squares, bandwidth, noise_bandwidth;
   integer total, steps, half, current_half, decisions, first, second, counted, errors, samples;
+  integer held, held_first, held_errors;
 
   initial begin
     void'($value$plusargs("amplitude_mvpp=%f", amplitude_mvpp));
@@ -85,6 +96,8 @@ module ber_tb;
     decisions = 0;
     counted = 0;
     errors = 0;
+    held = 0;
+    held_errors = 0;
     from = 0.0;
     target = 0.0;
     level = 0.0;
@@ -99,14 +112,19 @@ module ber_tb;
 
       // half-bit decision
       if (t >= next_decision) begin
-        if (decisions % 2 == 0) first = slice(vout);
-        else begin
+        held = hold_slice(vout, held);
+        if (decisions % 2 == 0) begin
+          first = slice(vout);
+          held_first = held;
+        end else begin
           second = slice(vout);
           checked_state = prbs(checked_state);
           expected = checked_state[0];
           if (decisions / 2 >= SKIP_BITS) begin
             counted = counted + 1;
             if (first != (expected ? 1 : -1) || second != -first) errors = errors + 1;
+            if (held_first != (expected ? 1 : -1) || held != -held_first)
+              held_errors = held_errors + 1;
           end
         end
         decisions = decisions + 1;
@@ -148,6 +166,7 @@ module ber_tb;
     $display("amplitude_mvpp = %g", amplitude_mvpp);
     $display("bits = %0d", counted);
     $display("errors = %0d", errors);
+    $display("held_errors = %0d", held_errors);
     $display("input_noise_uvrms = %.3f",
              $sqrt(band_squares / samples * bandwidth / noise_bandwidth) * 1.0e6);
     $finish;

@@ -170,7 +170,8 @@ def plot_offset(runs, out):
     save(figure, out)
 
 
-def plot_errors(path, out):
+def error_curves(path):
+    """Amplitudes, bits and each slicer's error ratios from the bit-error CSV."""
     if not os.path.isfile(path):
         raise PlotError(f"{path}: no such file")
     with open(path) as handle:
@@ -179,19 +180,32 @@ def plot_errors(path, out):
         raise PlotError(f"{path}: no rows")
     try:
         amplitude = [float(row["amplitude_mvpp"]) for row in rows]
-        rate = [float(row["ber"]) for row in rows]
         bits = [int(row["bits"]) for row in rows]
-    except (KeyError, ValueError) as error:
+        rates = {slicer: [float(row[column]) for row in rows]
+                 for slicer, column in (("window", "ber"), ("held", "held_ber"))}
+    except (KeyError, TypeError, ValueError) as error:
         raise PlotError(f"{path}: {error}")
+    for rate in rates.values():
+        if any(not 0 <= value <= 1 for value in rate):
+            raise PlotError(f"{path}: an error ratio outside 0 to 1")
+    return amplitude, bits, rates
+
+
+def plot_errors(path, out):
+    amplitude, bits, rates = error_curves(path)
     floor = 1.0 / max(bits)
     figure, axes = plt.subplots(figsize=SIZE)
-    seen = [(a, r) for a, r in zip(amplitude, rate) if r > 0]
-    clean = [a for a, r in zip(amplitude, rate) if r == 0]
-    axes.loglog([a for a, _ in seen], [r for _, r in seen], "o-", color="black", markersize=3)
-    axes.loglog(clean, [floor / 2] * len(clean), "v", color="black", markersize=4, fillstyle="none",
-                label=f"no error in {max(bits)} bits")
+    for slicer, label, colour, below in (("window", "slicer needing +-50 mV", "black", 2),
+                                         ("held", "zero threshold, holding", "tab:blue", 4)):
+        rate = rates[slicer]
+        seen = [(a, r) for a, r in zip(amplitude, rate) if r > 0]
+        clean = [a for a, r in zip(amplitude, rate) if r == 0]
+        axes.loglog([a for a, _ in seen], [r for _, r in seen], "o-", color=colour, markersize=3,
+                    label=label)
+        axes.loglog(clean, [floor / below] * len(clean), "v", color=colour, markersize=4,
+                    fillstyle="none")
     axes.axhline(floor, color="0.5", linestyle=":", linewidth=0.6,
-                 label=f"one error in {max(bits)} bits")
+                 label=f"one error in {max(bits)} bits (open marks: none)")
     axes.set_xlabel("input amplitude (mVpp differential)")
     axes.set_ylabel("bit error ratio (model)")
     axes.grid(True, which="both", linewidth=0.3)

@@ -10,7 +10,9 @@ from contextlib import redirect_stderr, redirect_stdout
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
 import ber  # noqa: E402
+import plots  # noqa: E402
 
 BITS = 40
 
@@ -25,6 +27,7 @@ OUTPUT = """\
 amplitude_mvpp = 400
 bits = 40
 errors = 3
+held_errors = 1
 input_noise_uvrms = 0.000
 """
 
@@ -44,20 +47,35 @@ class Bench(unittest.TestCase):
         cls.folder.cleanup()
 
     def test_large_amplitude_has_no_errors(self):
-        self.assertEqual(ber.run(self.binary, 400, BITS, noise_uvrms=0), (BITS, 0))
+        self.assertEqual(ber.run(self.binary, 400, BITS, noise_uvrms=0), (BITS, 0, 0))
 
     def test_swapped_inputs_miss_every_bit(self):
-        self.assertEqual(ber.run(self.binary, -400, BITS, noise_uvrms=0), (BITS, BITS))
+        self.assertEqual(ber.run(self.binary, -400, BITS, noise_uvrms=0), (BITS, BITS, BITS))
 
     def test_output_under_the_slicer_level_misses_every_bit(self):
-        # 1 mVpp gives about 17 mV at the output
-        self.assertEqual(ber.run(self.binary, 1, BITS, noise_uvrms=0), (BITS, BITS))
+        # 1 mVpp gives about 17 mV at the output, which only the zero-threshold slicer reads
+        self.assertEqual(ber.run(self.binary, 1, BITS, noise_uvrms=0), (BITS, BITS, 0))
+
+    def test_swapped_inputs_at_small_amplitude(self):
+        self.assertEqual(ber.run(self.binary, -1, BITS, noise_uvrms=0), (BITS, BITS, BITS))
 
 
 class Counts(unittest.TestCase):
 
     def test_clean_output(self):
-        self.assertEqual(ber.counts(OUTPUT, 400, BITS, 0), (BITS, 3))
+        self.assertEqual(ber.counts(OUTPUT, 400, BITS, 0), (BITS, 3, 1))
+
+    def test_missing_held_count_fails(self):
+        with self.assertRaises(ber.BerError):
+            ber.counts(OUTPUT.replace("held_errors = 1\n", ""), 400, BITS, 0)
+
+    def test_garbled_held_count_fails(self):
+        with self.assertRaises(ber.BerError):
+            ber.counts(OUTPUT.replace("held_errors = 1", "held_errors = one"), 400, BITS, 0)
+
+    def test_more_held_errors_than_bits_fails(self):
+        with self.assertRaises(ber.BerError):
+            ber.counts(OUTPUT.replace("held_errors = 1", "held_errors = 41"), 400, BITS, 0)
 
     def test_missing_count_fails(self):
         with self.assertRaises(ber.BerError):
@@ -119,6 +137,58 @@ class Sweep(unittest.TestCase):
             self.assertEqual(status, 1)
             self.assertIn("iverilog failed", errors.getvalue())
             self.assertFalse(os.path.exists(output))
+
+
+class Curves(unittest.TestCase):
+
+    CSV = ("# corner tt\n"
+           "amplitude_mvpp,bits,errors,ber,held_errors,held_ber\n"
+           "0.5,2000,2000,1,400,0.2\n"
+           "4,2000,3,0.0015,0,0\n")
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "ber.csv")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text):
+        with open(self.path, "w") as handle:
+            handle.write(text)
+
+    def test_both_slicers_read(self):
+        self.write(self.CSV)
+        amplitude, bits, rates = plots.error_curves(self.path)
+        self.assertEqual(amplitude, [0.5, 4.0])
+        self.assertEqual(bits, [2000, 2000])
+        self.assertEqual(rates["window"], [1.0, 0.0015])
+        self.assertEqual(rates["held"], [0.2, 0.0])
+
+    def test_picture_written(self):
+        self.write(self.CSV)
+        out = os.path.join(self.folder.name, "errors.png")
+        plots.plot_errors(self.path, out)
+        self.assertGreater(os.path.getsize(out), 1000)
+
+    def test_record_without_the_second_slicer_fails(self):
+        self.write("amplitude_mvpp,bits,errors,ber\n0.5,2000,2000,1\n")
+        with self.assertRaises(plots.PlotError):
+            plots.error_curves(self.path)
+
+    def test_garbled_ratio_fails(self):
+        self.write(self.CSV.replace("0.0015", "O.0015"))
+        with self.assertRaises(plots.PlotError):
+            plots.error_curves(self.path)
+
+    def test_ratio_above_one_fails(self):
+        self.write(self.CSV.replace(",0.2\n", ",2\n"))
+        with self.assertRaises(plots.PlotError):
+            plots.error_curves(self.path)
+
+    def test_missing_record_fails(self):
+        with self.assertRaises(plots.PlotError):
+            plots.error_curves(self.path)
 
 
 if __name__ == "__main__":
