@@ -107,11 +107,13 @@ Trim
 The search runs on the tester at 1.8 V and 27 C. The tester drives a
 2 mVpp differential tone at 450 kHz, measures the output amplitude at the
 present code, and tells ``chala_trim`` whether it lies above the target
-of 30.2 dB. For each bit from the MSB the logic sets the bit, takes one
+of 30.31 dB. For each bit from the MSB the logic sets the bit, takes one
 comparison and clears the bit when the amplitude was high, so it ends on
-the highest code whose gain lies at or below the target. The target sits
-half a code step above 30 dB, which centres the error within about
-+-0.15 dB.
+the highest code whose gain lies at or below the target. At 2 mVpp the
+stages' feedback pairs begin to limit, and the tester reads 0.13 to
+0.15 dB above the small-signal gain. The target is that much plus half of
+the 0.34 dB code step above 30 dB, so the search ends on the code nearest
+30 dB in small signal.
 
 Handshake for the tester:
 
@@ -135,14 +137,32 @@ A pulse or gap of ``cmp_valid`` narrower than one clock period is ignored.
 The trim bench repeats this on every corner and sample: it reads the
 sample's own model at 1.8 V and 27 C from one ngspice session, runs the
 search in Icarus against that model with the tester's comparison, and
-replays the chosen code on the same sample's transistors. Over 8 samples
-at each of tt, ss and ff the gain after trim is 29.81 to 30.21 dB at
-1.8 V and 27 C, and the chosen code is at most one code from the code
-nearest 30 dB on the transistors (``signoff sim signoff/chala.toml trim``,
-2026-12-22, extracted). The model's gain at the chosen code lies within
--0.08 to +0.12 dB of the transistors'. At the corners' own supply and
-temperature the trimmed gain runs from 28.17 dB (ss_cold) to 31.64 dB
-(ff_hot), and 28.27 dB at ff, -40 C and 1.62 V.
+replays the chosen code on the same sample's transistors. The model takes
+the gain of each trim leg from that session, so its gain follows the
+transistors' at every code. Trim accuracy at 1.8 V and 27 C, over the
+nominal sample and 8 mismatch samples at each process (``signoff sim
+signoff/chala.toml trim --corner C -j 2``, stages extracted, the other
+blocks schematic):
+
+=======  ================  ===============  ===============  ================
+Process  Gain after trim   Largest error    Codes off the    Model minus
+         (dB)              from 30 dB (dB)  nearest code     transistors (dB)
+=======  ================  ===============  ===============  ================
+tt       29.91 to 30.13    0.13             none of 9        -0.012 to -0.010
+ss       29.87 to 30.18    0.18             1 of 9, by one   -0.016 to -0.014
+ff       29.86 to 30.19    0.19             1 of 9, by one   -0.009 to -0.006
+=======  ================  ===============  ===============  ================
+
+The trim is accurate to +-0.25 dB (project row ``trim_accuracy``). A
+search can end one code from the nearest when the sample's step near
+30 dB differs from 0.34 dB, or when the tester's reading lies within its
+0.01 dB tie of the target. Over all 16 codes the model's law stays within
+0.016 dB of the transistors.
+
+At the corners' own supply and temperature the nominal ff_cold sample
+gives 28.65 dB after trim in these runs, and 27.95 dB at 1.62 V. The whole
+run of 2026-12-22, made before the model took the legs from the block
+runs, gave 28.17 dB (ss_cold) to 31.64 dB (ff_hot).
 
 The logic was taken through the stock OpenROAD flow for sky130hd at the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 %
@@ -156,19 +176,22 @@ Model
 ``model/chala_model.sv`` is a real-number model of the whole amplifier for
 Icarus. Each cell is a tanh-limited pair with one RC pole, the two stage
 loops and the offset loop are closed as in the circuit, and the trim
-scales the input cell's tail. Its parameters come from block runs of the
-whole circuit at each corner. Against the extracted transistors of the
-same run (``signoff sim signoff/chala.toml model``, 2026-12-22):
+scales the input cell's tail by the weight of each leg. The offset loop's
+feed and low-pass each carry an excess pole near 5 MHz, because the loop
+still sets about 0.4 dB of the gain at 450 kHz. Its parameters come from
+block runs of the whole circuit at each corner. Against the transistors of
+the same run (``signoff sim signoff/chala.toml model -j 2``, stages
+extracted, the other blocks schematic):
 
 =======  ===================  ===================  =================  ==================
 Corner   Upper edge, model    Upper edge,          Gain at 450 kHz,   Limited swing,
-         (MHz)                extracted (MHz)      model error (dB)   model / extracted
+         (MHz)                transistors (MHz)    model error (dB)   model / transistors
 =======  ===================  ===================  =================  ==================
-tt       4.09                 4.21                 -0.11              170 / 170 mVpk
-ss_cold  3.21                 3.29                 -0.09              135 / 136 mVpk
-ss_hot   3.18                 3.25                 -0.11              218 / 217 mVpk
-ff_cold  5.18                 5.38                 -0.10              142 / 142 mVpk
-ff_hot   5.15                 5.31                 -0.12              227 / 225 mVpk
+tt       4.07                 4.21                 -0.006             170 / 170 mVpk
+ss_cold  3.19                 3.29                 -0.011             135 / 136 mVpk
+ss_hot   3.17                 3.25                 -0.011             218 / 217 mVpk
+ff_cold  5.15                 5.38                 -0.002             142 / 142 mVpk
+ff_hot   5.12                 5.31                 -0.003             227 / 225 mVpk
 =======  ===================  ===================  =================  ==================
 
 Area
@@ -222,6 +245,17 @@ the runs that the make target makes, each named below.
 
 .. figure:: plots/errors.png
 
-   Bit errors against input amplitude over a long pseudo-random Manchester
-   record at 500 kb/s, on the model with tt parameters and the circuit's
-   input noise added. ``make ber``.
+   Bit errors against input amplitude over a PRBS-9 Manchester record of
+   2000 bits at 500 kb/s, on the model with tt parameters at code 8 and
+   90 uVrms of input noise (10 kHz to 2 MHz) added, for a slicer that
+   needs 50 mV and for one of zero threshold. ``make ber``.
+
+Each half-bit is decided at its centre, and a bit is right only when both
+halves are. The first curve takes the chip's slicer to need 50 mV, as the
+burst bench does: an output inside +-50 mV counts as an error, so below
+about 3 mVpp every bit is wrong and the curve marks where the limited
+output reaches 50 mV (2000 errors in 2000 bits at 2 mVpp, 94 at 4 mVpp,
+none from 5 mVpp). It shows the gain, not the noise. The second curve is a
+slicer of zero threshold that holds its last decision while the output is
+exactly zero, which shows the noise-limited sensitivity of the amplifier
+itself: 127 errors at 0.5 mVpp, 1 at 1 mVpp and none from 2 mVpp.

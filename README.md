@@ -97,7 +97,10 @@ The gain is trimmed once on the tester, at 1.8 V and 27 C, by the logic
 block `chala_trim` (`rtl/chala_trim.sv`), a 4-bit successive-approximation
 search clocked at 10 MHz. The tester drives a 2 mVpp tone at 450 kHz,
 measures the output amplitude at the code on `trim`, and answers whether it
-lies above the 30.2 dB target. The handshake for the tester:
+lies above the 30.31 dB target. At 2 mVpp the stages' feedback pairs begin
+to limit and the reading is about 0.14 dB above the small-signal gain, so
+the target is that much plus half a code step above 30 dB. The handshake
+for the tester:
 
 1. Release `rst_n` and raise `start`. The logic raises `busy` and puts 1000
    on `trim`.
@@ -115,6 +118,14 @@ lies above the 30.2 dB target. The handshake for the tester:
 A pulse or gap of `cmp_valid` narrower than one clock period is ignored,
 and a `start` during a search restarts it. `start` must not be given within
 6 clock periods of a rise of `cmp_valid`.
+
+The trim bench searches against each sample's own model, whose trim law
+is taken leg by leg from that sample's block runs, and replays the code on
+its transistors. Over the nominal sample and 8 mismatch samples at each of
+tt, ss and ff, the gain after trim at 1.8 V and 27 C lies 29.86 to
+30.19 dB, within the 0.25 dB of the project row `trim_accuracy`, and two of
+the 27 trims end one code from the code nearest 30 dB (`signoff sim
+signoff/chala.toml trim --corner C -j 2`, stages extracted).
 
 ## Drawn stages
 
@@ -178,7 +189,8 @@ every cell pair and gm*R of stage 1's last cell at every corner on the
 schematic, `make gain-sigma` the midband gain's spread over 30 mismatch
 samples at code 8, `make crossings` each block's shortest bench at the
 crossings into the crossings record, `make ber` the model's bit errors
-against input amplitude, `make plots` the datasheet's curves,
+against input amplitude for a slicer that needs 50 mV and for one of zero
+threshold, `make plots` the datasheet's curves,
 `make characteristics` the datasheet's tables from the last whole run, and
 `make pictures` the layout pictures.
 
