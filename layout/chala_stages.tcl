@@ -501,6 +501,7 @@ proc draw_stage {top p sizes} {
     set vdd_x [expr {$left_end - 1.7}]
     set right_x [expr {$right_end + 2.6}]
     set left_x [expr {$vdd_x - 0.9}]
+    set array_shields {}
     foreach group $groups {
         set top_y [expr {$y_res + ([lindex $group end] - 6.5) * $strip_pitch}]
         set column_top [expr {[llength $group] > 1 ? $top_y + 0.3 : $top_y}]
@@ -536,15 +537,12 @@ proc draw_stage {top p sizes} {
             }
         }
 
-        # shield above the group, down its own vss column on each side
+        # shield above the group, its vss columns drawn below
         # The strips' heads are li and poly, which a met1 shield leaves
         # exposed, so an li shield runs between the heads as well.
         if {$group ne [lindex $groups end]} {
             set y_shield [expr {$top_y + $strip_pitch / 2.0}]
-            rect m1 $right_end [expr {$y_shield - 0.08}] $right_x [expr {$y_shield + 0.08}]
-            tie $right_x $y_shield $strap_vss high
-            rect m1 $left_x [expr {$y_shield - 0.08}] $left_end [expr {$y_shield + 0.08}]
-            tie $left_x $y_shield $strap_vss high
+            lappend array_shields [list $y_shield $right_x $left_x]
             foreach {x1 x2} [list [expr {$right_end - 0.3}] [expr {$right_end + 2.4}] \
                 [expr {$left_end - 2.4}] [expr {$left_end + 0.3}]] {
                 rect li $x1 [expr {$y_shield - 0.085}] $x2 [expr {$y_shield + 0.085}]
@@ -558,6 +556,24 @@ proc draw_stage {top p sizes} {
         }
     }
     set out_x $right_x
+
+    # Every shield runs out past the last column and every shield column runs
+    # up past the top strip. A shield that stopped at its own column left the
+    # lower strap of the next group half bare, and a column that started at
+    # its shield left the group's first column without a vss neighbour, so
+    # the upper strap of every group saw more vss than the lower one.
+    set right_last [expr {$right_x - $pitch + 0.3}]
+    set left_last [expr {$left_x + $pitch - 0.3}]
+    set shield_top [expr {$y_res + 6.5 * $strip_pitch + 0.3}]
+    foreach shield $array_shields {
+        lassign $shield y_shield column_right column_left
+        rect m1 $right_end [expr {$y_shield - 0.08}] $right_last [expr {$y_shield + 0.08}]
+        tie $column_right $y_shield $strap_vss high
+        stub $column_right $y_shield $shield_top
+        rect m1 $left_last [expr {$y_shield - 0.08}] $left_end [expr {$y_shield + 0.08}]
+        tie $column_left $y_shield $strap_vss high
+        stub $column_left $y_shield $shield_top
+    }
 
     # vdd: the bar on the strips' left ends, over the array to the left edge,
     # and down to the n-well ring's tap
