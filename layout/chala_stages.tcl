@@ -216,7 +216,7 @@ proc transistor {name w l nf x y drain gate source} {
 # (S A | B S), so both sides see a source on one hand and the other side's
 # drain on the other. Dummies are tied whole to the net given, which is the
 # pair's own source inside an isolated p-well.
-proc pair {name w l x y gate_a gate_b drain_a drain_b source dummy} {
+proc pair {name w l x y gate_a gate_b drain_a drain_b source dummy {straps outer}} {
     global unit
     set gates [list $dummy $gate_a $gate_b $gate_b $gate_a $dummy]
     set drains [list $dummy $drain_a $drain_b $drain_b $drain_a $dummy]
@@ -239,9 +239,29 @@ proc pair {name w l x y gate_a gate_b drain_a drain_b source dummy} {
     # has its twin, and a quiet one, the pair's source.
     global track
     set reach [expr {max($track($gate_a,low), $track($gate_b,low))}]
-    foreach k {0 5} {
-        lassign [gate_contact ${name}_$k] gate_x gate_y
-        stub $gate_x $gate_y $reach
+    if {$straps eq "outer"} {
+        foreach k {0 5} {
+            lassign [gate_contact ${name}_$k] gate_x gate_y
+            stub $gate_x $gate_y $reach
+        }
+        return
+    }
+
+    # On the substrate the source follows the gates too loosely to be a quiet
+    # neighbour for the A straps alone. Source straps run up the middle of
+    # the three source gaps instead, joined to both stripes of their gap, so
+    # every gate strap has its drain on one hand and a source strap on the
+    # other.
+    set step [expr {$l + 0.29}]
+    set spacing [expr {$unit + $l - 1}]
+    set y_stripe [expr {$y - 0.155}]
+    foreach k {0 2 4} {
+        set gap_x [expr {$x + ($k - 2.0) * $spacing}]
+        set left [expr {$gap_x - $spacing / 2.0 + $step / 2.0}]
+        set right [expr {$gap_x + $spacing / 2.0 - $step / 2.0}]
+        rect m1 [expr {$left - 0.13}] [expr {$y_stripe - 0.13}] [expr {$right + 0.13}] [expr {$y_stripe + 0.13}]
+        via via1 $gap_x $y_stripe 0.26
+        stub $gap_x $y_stripe $reach
     }
 }
 
@@ -386,7 +406,7 @@ proc draw_stage {top p sizes} {
     lassign $edge(f) left right
     local_track ${p}_srcf src $left $right
     local_track ${p}_tailf tail $left $right
-    pair X${P}F $feedback_pair $feedback_length $centre(f) $y_pair fbp fbn ${p}_out1p ${p}_out1n ${p}_srcf ${p}_srcf
+    pair X${P}F $feedback_pair $feedback_length $centre(f) $y_pair fbp fbn ${p}_out1p ${p}_out1n ${p}_srcf ${p}_srcf between
     transistor X${P}KF $feedback_cascode 1 $feedback_cascode_nf $centre(f) $y_cascode ${p}_srcf vbc ${p}_tailf
     set offset [expr {([nmos_width 4 $feedback_mirror_nf] + 1.5) / 2.0}]
     transistor X${P}TFA $feedback_mirror 4 $feedback_mirror_nf [expr {$centre(f) - $offset}] $y_mirror ${p}_tailf vbn ${p}_stackf
