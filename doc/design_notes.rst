@@ -324,6 +324,7 @@ tied, with the multiplier's PMOS mirror the likely cause (see "The
 multiplier's current followed the supply" above). The isolated wells
 cost area in the drawn stages and add each well's junction to its cell's
 common source, a node that carries no differential signal.
+
 Stages drawn again
 ------------------
 
@@ -360,21 +361,100 @@ to see what it cost. Each cause below was found that way.
    plate tabs of neighbouring caps coupled ``s1_out1n`` to ``s1_out2p`` on
    both sides of the row. The B halves are now mirrored.
 
-With both stages extracted the figure is now 129 to 156 uV/V at 4 MHz over
-the corners, against the project's 100 uV/V. Every mirror pair of
-capacitances differs by at most 0.57 fF, and every net's capacitance to
-vss matches its mirror within 0.2 fF (1.5 %). What is left is about
-0.1 to 0.2 fF on each of stage 1's outputs, of which each carries 30 to
-40 uV/V, from the strip heads (the poly, which no shield reaches) and the
-dummies' twins. Setting only stage 1's capacitances to their mirrors' values
-gives 30 uV/V, and all of them under 1 uV/V. The row stays unmet.
+After these six, and with the pole capacitors re-centred (below), both
+stages extracted gave 155 uV/V at tt and 139 to 173 uV/V over the corners
+at 4 MHz, against the project's 100 uV/V. Every mirror pair of
+capacitances then differed by at most 0.57 fF and every net's capacitance
+to vss matched its mirror within 0.2 fF (1.5 %), so the totals no longer
+showed the cause. Setting only stage 1's capacitances to their mirrors'
+values gave 30 uV/V, and all of them under 1 uV/V. To find the rest we
+gave the vss shields names of their own in a copy of the drawing, so the
+extraction reports each net's capacitance to each shield, and compared
+every net with its mirror. Two attempts followed, each measured with
+``signoff sim signoff/chala.toml supply --samples 0 -j 2`` (both stages
+extracted), and the second is kept. Figures are at 4 MHz, in uV/V.
 
-**The shields doubled the stages' wiring.** Extraction finds 614 fF in
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Before
+     - 155
+     - 169
+     - 173
+     - 139
+     - 143
+   * - 1, array shields and their columns run through
+     - 18.1
+     - 39.3
+     - 52.4
+     - 23.5
+     - 21.4
+   * - 2, and source straps in the feedback pair (kept)
+     - 8.4
+     - 17.3
+     - 27.9
+     - 20.0
+     - 17.9
+
+At 1 MHz the kept layout gives 6.5 to 9.3 uV/V (37 at tt before). Neither
+attempt moved the rows that the extra wiring could spoil. The chain's upper
+edge at ss_hot stays at 3.27 MHz and the peaking at ff_hot at 0.41 dB
+(``signoff sim signoff/chala.toml ac --samples 0 -j 2``), and the stage
+rows and DRC and LVS pass in both stage configurations.
+
+**The upper strap of every load group saw more vss than the lower one.**
+The shield above a group of two strips stopped at its own vss column, just
+past the group's straps, and that column began at the shield. The upper
+strap of each group so had a shield along its whole length and a vss column
+beside its own, while the lower strap had a shield only as far as the
+previous group's column. In the output groups (n below p) this gave
+``s1_out1p`` 0.14 fF more to vss than ``s1_out1n``, ``s1_out2p`` 0.10 fF
+and ``outp`` 0.19 fF, and the first of these alone was worth 85 uV/V at
+tt. Every shield in the array now runs out past the last column and every
+shield column runs up past the top strip, so both straps of a group have
+the same shields. Each output's capacitance to vss now matches its
+mirror's within 0.07 fF. This was the first attempt.
+
+**The feedback pair's source was no quiet neighbour.** The dummies' raised
+gate straps on the source left ``outp`` (the feedback pair's A gates)
+0.34 fF more to ``s1_srcf`` than ``outn``. The same imbalance in a cell
+costs about 2 uV/V, because a cell's source sits in its own p-well and
+follows the gates closely. The feedback pair's source also carries its
+dummies' junctions to the substrate and follows loosely, so there it cost
+15 uV/V at tt and 32 uV/V at ss_hot. Without the raised straps the
+imbalance moved to vss and the figure rose to 150 uV/V at ss_hot. The
+feedback pair now has no raised dummy straps. A source strap runs up the
+middle of each of its three source gaps (dummy and A, B and B, A and
+dummy), joined to both stripes of its gap, so every gate strap has its own
+drain on one hand and a source strap at the same distance on the other.
+The imbalance to ``s1_srcf`` fell to 0.085 fF. This was the second
+attempt, and we stopped there with the row met.
+
+What is left at ss_hot comes from terms that partly cancel. In stage 1 the
+A drains of each cell see 0.12 fF more of their own p-well than the B
+drains (``C(s1_out1n, s1_src1)``, 78 uV/V alone), the B gate straps 0.06 fF
+more of their own drains than the A ones (``C(inn, s1_out1p)``, 55 uV/V
+alone), and the end dummies of the load array face ``s1_mid1p``,
+``s1_mid3p`` and ``outp`` across a shield where the other strips face a
+signal (30 to 36 uV/V each). The pair's generated devices are
+mirror-symmetric, so the first two come from the wiring around them, which
+we have not traced further.
+
+**The shields doubled the stages' wiring.** Extraction found 614 fF in
 stage 1 and 671 fF in stage 2, against 317 and 326 fF before, most of it
 to the shields. The chain's upper edge at ss_hot fell to 3.15 MHz (3.52 MHz
 on the schematic), under the architecture's 3.2 MHz budget and above the
 specification's 2 MHz, and the peaking at ff_hot rose to 0.88 dB (0.29 dB on
-the schematic). The pole capacitors have not yet been re-centred for it.
+the schematic). The load strips were then shortened for their extra heads
+and the pole capacitors shrunk, which brought the edge back to 3.27 MHz
+and the peaking to 0.41 dB (``ac``, no mismatch). With the supply fixes
+above the stages extract 617 and 674 fF, and both figures stay there.
 
 **A via that rounded under its minimum size was left out.** Stage 2's
 array sat at an x that put the vdd vias' boxes at 0.255 um, and the kit's

@@ -178,6 +178,13 @@ tapped to the pair's own common source (`s1_src1` and so on), and the
 dummies there are tied whole to that source. The feedback pair stays on
 the substrate with its body on vss.
 
+The dummies' gate straps in a cell carry on up beside the outer (A) gate
+straps, so that these see the pair's source where the inner (B) ones see
+their twin. The feedback pair's source follows its gates too loosely for
+that, so it has a source strap up the middle of each of its three source
+gaps instead, and every one of its gate straps has its drain on one hand
+and a source strap on the other.
+
 Each load is two res_high_po strips in series, and every strip carries its
 current from left to right. The twelve strips and two dummies form one
 array in which each cell's strips run 1p 1n 1n 1p (for example the first
@@ -192,8 +199,11 @@ tracks of a pair run exactly as far, and a strap onto one side carries on
 over the other side's track, so both sides have the same length of wire
 and the same crossings. The strip ends leave in a staircase of columns,
 the two strips that end on one pair side by side with alike straps, and
-vss shields in met1 and li between the groups. The array's strips sit at
-1.2 um instead of the generator's 0.83 um to make room for the li shields.
+vss shields in met1 and li between the groups. Every met1 shield runs out
+past the last column and every shield column up past the top strip, so
+the lower and upper strap of a group have the same shields. The array's
+strips sit at 1.2 um instead of the generator's 0.83 um to make room for
+the li shields.
 
 Each stage's configuration runs DRC (no errors), LVS (match) against its
 cell file and the stage bench on the extraction at tt, ss_cold and
@@ -201,15 +211,16 @@ ff_hot (`signoff run signoff/chala_stage1.toml` and `chala_stage2.toml`):
 
 | Stage | Area (`CELL.area_um2`) | Extracted wiring (`CELL.wiring_fF`) | Gain at 450 kHz, tt / ss_cold / ff_hot | Upper -3 dB frequency, tt / ss_cold / ff_hot | Picture |
 |---|---|---|---|---|---|
-| `chala_stage1` | 7667 um2 | 614 fF | 13.25 / 13.07 / 13.40 dB | 4.65 / 3.78 / 5.66 MHz | `doc/chala_stage1.png` |
-| `chala_stage2` | 8987 um2 | 671 fF | 12.26 / 11.89 / 12.55 dB | 8.83 / 7.45 / 10.36 MHz | `doc/chala_stage2.png` |
+| `chala_stage1` | 7635 um2 | 617 fF | 13.07 / 12.87 / 13.23 dB | 4.99 / 4.06 / 6.06 MHz | `doc/chala_stage1.png` |
+| `chala_stage2` | 8933 um2 | 674 fF | 12.09 / 11.71 / 12.38 dB | 9.69 / 8.21 / 11.31 MHz | `doc/chala_stage2.png` |
 
-Stage 2's gain at ff_hot lies 0.05 dB above its 12.5 dB ceiling, as it
-does on the schematic (12.54 dB). The isolated p-wells take 48 by 11 um in
-stage 1 and 57 by 14 um in stage 2 and add about 3 um to each stage's
-height. The shields doubled the wiring, which lowers the chain's upper edge
-at ss_hot from 3.52 MHz on the schematic to 3.15 MHz extracted and raises
-the peaking at ff_hot from 0.29 to 0.88 dB (`ac`, no mismatch).
+The isolated p-wells take 48 by 11 um in stage 1 and 57 by 14 um in stage
+2 and add about 3 um to each stage's height. The shields doubled the
+wiring. With the load strips shortened and the pole capacitors shrunk for
+it, the chain's upper edge at ss_hot is 3.27 MHz and the peaking at ff_hot
+0.41 dB with both stages extracted (`signoff sim signoff/chala.toml ac
+--samples 0 -j 2`). The schematic, which lacks the wiring that the
+capacitors were shrunk for, gives 3.64 MHz and 0.01 dB (`--schematic`).
 
 The `supply` bench puts 1 V of AC on vdd with both inputs held at zero
 through the 10 kohm source, and prints the differential output over the
@@ -220,14 +231,16 @@ supply --samples 0`):
 
 | Corner | 1 MHz | 4 MHz |
 |---|---|---|
-| tt | 36 uV/V | 141 uV/V |
-| ss_cold | 42 uV/V | 156 uV/V |
-| ss_hot | 42 uV/V | 154 uV/V |
-| ff_cold | 31 uV/V | 132 uV/V |
-| ff_hot | 31 uV/V | 129 uV/V |
+| tt | 7.7 uV/V | 8.4 uV/V |
+| ss_cold | 8.9 uV/V | 17.3 uV/V |
+| ss_hot | 9.3 uV/V | 27.9 uV/V |
+| ff_cold | 6.5 uV/V | 20.0 uV/V |
+| ff_hot | 6.7 uV/V | 17.9 uV/V |
 
-The first drawn stages gave 731 uV/V at 4 MHz and tt. The project row
-`supply_coupling` asks for at most 100 uV/V at 4 MHz and is not met yet
+The project row `supply_coupling` asks for at most 100 uV/V at 4 MHz at
+every corner and is met. The first drawn stages gave 731 uV/V at 4 MHz and
+tt, and the stages redrawn with shields 139 to 173 uV/V before the array's
+shields were run through and the feedback pair was given its source straps
 (design notes, drawn stages).
 
 The pictures are drawn by `doc/plot_layout.py` (`make pictures`).
