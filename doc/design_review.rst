@@ -202,3 +202,113 @@ shows each finding was run, on the schematic unless stated.
        before the stages were drawn).
      - The crossings run (ff at -40 C and 1.62 V). A ``gain`` row at
        ff_cold and 1.62 V waits for the trim bench (pending).
+
+Review of the drawn stages, the model and the trim
+--------------------------------------------------
+
+The layout script, its extraction, the model, the trim logic and the
+benches were read, and a few benches run on a copy with both stages
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L4
+     - Both met1 channels ran each pair's n track beside the next pair's p
+       track. On the extracted stage 1, C(out1n, out2p) was 10.5 fF
+       against C(out1p, out2n) 2.4 fF, and 1 V on vdd gave 731 uV/V at
+       4 MHz referred to the input (tt, no mismatch), against zero on the
+       schematic.
+     - supply and substrate noise turn into signal, seen by no row
+     - Every pair runs between vss shields in every channel, both tracks
+       of a pair run equally far, each pair is drawn S A | B S, and the
+       capacitor halves are mirrored. Every mirror pair of extracted
+       capacitances agrees within 0.57 fF.
+     - SUPPLY_FIGURES
+   * - L5
+     - The load strips ran 1p 2p 3p 3n 2n 1n, one strip a resistor, so a
+       linear gradient split cell 1's loads most.
+     - the loads were not interdigitated as the README said
+     - Each load is two strips, each cell's four in the order
+       1p 1n 1n 1p, all carrying current the same way, with dummies at
+       both ends of the array.
+     - LVS in ``chala_stage1`` and ``chala_stage2`` (match), and the
+       ``offset`` and ``supply_coupling`` rows on the extraction.
+   * - L6
+     - The stage gains fell when cold: stage 1 12.17 dB at ss_cold against
+       13.31 dB at ff_hot, stage 2 10.87 against 12.27 dB, because the
+       cell pairs' body effect followed their source voltage and the bias
+       unit's did not. The gain after trim ran 28.17 to 31.64 dB.
+     - the stage gain rows missed at ss_cold
+     - Three recorded attempts (design notes, "Stage gains over
+       temperature"). Kept: every cell pair and the input pair in an
+       isolated p-well with its body on its common source, the feedback
+       pairs on the substrate, each stage re-centred.
+     - STAGE_FIGURES
+   * - L7
+     - The model took the trim legs as exactly 0.70 + 0.04 code, so it
+       read 0.10 to 0.19 dB low with an error that changed with the code,
+       and at ff_cold it chose code 6 where the transistors' own rule
+       picks code 5. Nothing held the code distance. The bit-error curve
+       counted an output inside +-50 mV as an error without saying so.
+     - the datasheet's trim accuracy was not backed
+     - The block run measures the chain's gain at codes 0, 1, 2, 4, 8 and
+       15 in the replayed sample's own session, and the model takes each
+       leg's weight from them. The model's 0.1 dB low reading came from
+       the offset loop, which still sets about 0.4 dB of the gain at
+       450 kHz, and its feed and low-pass now carry their excess poles.
+       The tester's 2 mVpp tone reads about 0.14 dB above the small-signal
+       gain, so the search's target moved to 30.31 dB. The datasheet
+       states the slicer criterion, and ``make ber`` adds a slicer of zero
+       threshold that holds its last decision.
+     - The project row ``trim_accuracy`` (at most 0.25 dB from 30 dB,
+       8 samples at each of tt, ss and ff): at most 0.23 dB in the whole
+       run, with the model within 0.02 dB of the transistors and 5 of 24
+       samples one code from the nearest. ``model_gain`` at most 0.015 dB.
+       ``make ber`` for the curves.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With ``en`` low, vbc at vss turns the start-up's clear device off
+       and its pull-up on, so the kick device sinks from pgate, which the
+       power-down switch holds at vdd: 4.4 uA at tt and 8.5 uA at ff_cold
+       on the built bias with the kick left on.
+     - breaks the 1 uA off-current budget
+     - A switch on ``en`` (XS4) in series with the kick.
+     - ``off_current`` at every corner from a transient: at most 9 nA
+       (ff_hot) in the whole run.
+   * - P2
+     - The offset loop holds nothing through a power-down, so the chain
+       wakes uncorrected. A wake row on the nominal sample would not see
+       it.
+     - risk to the wake time
+     - The ``power`` bench ramps the supply with ``en`` low, so the loop
+       starts empty, as after a long power-down, and ``wake_time`` runs
+       over 8 mismatch samples at codes 0 and 15.
+     - ``wake_time`` at every corner: 3 us in every sample of the
+       whole run.
+   * - P3
+     - With ``en`` low both outputs rest at vdd, so the slicer sees zero
+       differential and can toggle or hold a stale bit.
+     - false wake-up of the receiver
+     - The outputs are stated invalid while ``en`` is low and for the
+       wake time after it rises, and the chip masks its slicer with a
+       delayed ``en``.
+     - The README's pin table and the datasheet's power-down section.
