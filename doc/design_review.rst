@@ -209,6 +209,9 @@ Review of the drawn stages, the model and the trim
 The layout script, its extraction, the model, the trim logic and the
 benches were read, and a few benches run on a copy with both stages
 extracted.
+The "whole run" below is ``make signoff`` of 2026-12-22 (every
+configuration, both stages extracted, the bias, input cell and offset loop
+as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +233,9 @@ extracted.
        of a pair run equally far, each pair is drawn S A | B S, and the
        capacitor halves are mirrored. Every mirror pair of extracted
        capacitances agrees within 0.57 fF.
-     - SUPPLY_FIGURES
+     - The ``supply`` bench and the project row ``supply_coupling``
+       (at most 100 uV/V at 4 MHz, every corner, no mismatch sample):
+       8.4 uV/V at tt and 27.9 uV/V at ss_hot in the whole run.
    * - L5
      - The load strips ran 1p 2p 3p 3n 2n 1n, one strip a resistor, so a
        linear gradient split cell 1's loads most.
@@ -250,7 +255,12 @@ extracted.
        temperature"). Kept: every cell pair and the input pair in an
        isolated p-well with its body on its common source, the feedback
        pairs on the substrate, each stage re-centred.
-     - STAGE_FIGURES
+     - The stage rows on the extraction (``chala_stage1`` and
+       ``chala_stage2``): stage 1 13.07 / 12.87 / 13.23 dB and stage 2
+       12.09 / 11.71 / 12.38 dB at tt / ss_cold / ff_hot, both met. The
+       gain after trim runs 29.29 (ss_cold) to 30.45 dB (ff_hot) in the
+       whole run, and the stretch row ``gain_flat`` (29 to 31 dB) prints
+       it in every run.
    * - L7
      - The model took the trim legs as exactly 0.70 + 0.04 code, so it
        read 0.10 to 0.19 dB low with an error that changed with the code,
@@ -302,8 +312,8 @@ Review of the plan beyond the specification
      - The ``power`` bench ramps the supply with ``en`` low, so the loop
        starts empty, as after a long power-down, and ``wake_time`` runs
        over 8 mismatch samples at codes 0 and 15.
-     - ``wake_time`` at every corner: 3 us in every sample of the
-       whole run.
+     - ``wake_time`` at every corner, codes 0 and 15, 8 samples: 3 to
+       5 us (ss_hot), from ``signoff sim signoff/chala.toml power``.
    * - P3
      - With ``en`` low both outputs rest at vdd, so the slicer sees zero
        differential and can toggle or hold a stale bit.
