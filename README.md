@@ -42,33 +42,33 @@ it low for 1 ms first.
 
 ## Results
 
-The figures come from the whole sign-off run `signoff run
-signoff/chala.toml` made on 2026-12-22, with both gain stages drawn and
-extracted; the bias, input cell and offset loop are schematics with
-estimated wire loads. Each row gives tt and the worst of the five corners
-(tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim codes 0 and 15, with 30
-mismatch samples for the offset and 8 for each trim row. The gain rows take
-the code that the trim search chose against the model. The datasheet
-(`doc/datasheet.rst`) gives min, typ and max of every row.
+The figures come from `make signoff` on 2026-12-22, which runs `signoff
+run` on every configuration, with both gain stages drawn and extracted; the
+bias, input cell and offset loop are schematics with estimated wire loads.
+Each row gives tt and the worst of the five corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) at trim codes 0 and 15, with 30 mismatch samples for the
+offset and 8 for each trim row. The gain rows take the code that the trim
+search chose against the model. The datasheet (`doc/datasheet.rst`) gives
+min, typ and max of every row.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
 | Bit errors, both bursts (`function_typical`, `function`) | 0 | 0 | 0 | extracted |
-| Midband gain after trim (`gain`) | 26 to 34 dB | 30.07 dB | 28.17 dB (ss_cold) to 31.64 dB (ff_hot) | extracted, code from the model |
-| Gain after trim at 1.8 V, 27 C (`trimmed_gain`) | 29 to 31 dB | 29.91 to 30.13 dB | 29.81 dB (ss) to 30.21 dB (ff), 24 samples | extracted, code from the model |
-| Lower -3 dB frequency (`f_low`) | 10 to 100 kHz | 40.2 kHz | 29.2 kHz (ss_cold) to 54.3 kHz (ff_hot) | extracted |
-| Upper -3 dB frequency (`f_high`) | at least 2 MHz | 4.20 MHz | 3.25 MHz (ss_hot) | extracted |
-| Gain peaking (`peaking`, stretch `peaking_flat`) | at most 3 dB (stretch 1 dB) | 0.11 dB | 0.42 dB (ff_hot) | extracted |
-| Output offset, mean +- 3 sigma of 30 samples (`offset`) | within 30 mV | -6.5 / +8.0 mV | +8.5 mV (ff_hot) | extracted |
-| Supply current at code 15 (`supply_current`) | at most 60 uA | 35.6 uA | (tt only) | extracted |
-| Duty cycle at 40 mVpp (`duty_40mv`) | 45 to 55 % | 49.8 % | 49.8 % (ff_hot) | extracted |
+| Midband gain after trim (`gain`) | 26 to 34 dB | 30.15 dB | 29.29 dB (ss_cold) to 30.45 dB (ff_hot) | extracted, code from the model |
+| Gain after trim at 1.8 V, 27 C (`trimmed_gain`) | 29 to 31 dB | 29.94 to 30.21 dB | 29.86 to 30.23 dB (ss), 24 samples | extracted, code from the model |
+| Lower -3 dB frequency (`f_low`) | 10 to 100 kHz | 42.0 kHz | 32.2 kHz (ss_hot) to 53.7 kHz (ff_cold) | extracted |
+| Upper -3 dB frequency (`f_high`) | at least 2 MHz | 4.24 MHz | 3.27 MHz (ss_hot) | extracted |
+| Gain peaking (`peaking`, stretch `peaking_flat`) | at most 3 dB (stretch 1 dB) | 0.12 dB | 0.41 dB (ff_hot) | extracted |
+| Output offset, mean +- 3 sigma of 30 samples (`offset`) | within 30 mV | -9.1 / +8.4 mV | -9.4 mV (ss_hot) | extracted |
+| Supply current at code 15 (`supply_current`) | at most 60 uA | 35.5 uA | (tt only) | extracted |
+| Duty cycle at 40 mVpp (`duty_40mv`) | 45 to 55 % | 49.8 % | 49.8 % (ss_hot) | extracted |
 | Duty cycle at 400 mVpp (`duty_400mv`) | 45 to 55 % | 50.1 % | 50.1 % (ss_hot) | extracted |
-| Input noise, 10 kHz to 2 MHz (`noise`, stretch) | below 150 uVrms | 90.0 uVrms | 107.7 uVrms (ss_hot) | extracted, .noise |
-| Stage 1 phase / gain margin | at least 45 deg / 10 dB | 101.6 deg / 13.9 dB | 91.9 deg / 13.0 dB (ff_hot) | extracted |
-| Stage 2 phase / gain margin | at least 45 deg / 10 dB | 108.6 deg / 13.1 dB | 100.2 deg / 12.4 dB (ff_hot) | extracted |
-| Offset loop phase margin (`dcoc_phase_margin`) | at least 45 deg | 91.3 deg | 90.5 deg (ff_hot) | extracted |
-| Bias start-up (`bias_startup`) | at most 50 us | 6.2 us | 9.3 us (ss_cold) | extracted |
-| Model upper edge against the transistors (`model_f_high`) | within 15 % | 2.8 % | 3.6 % (ff_cold) | model against extracted |
+| Input noise, 10 kHz to 2 MHz (`noise`, stretch) | below 150 uVrms | 94.5 uVrms | 113.9 uVrms (ss_hot) | extracted, .noise |
+| Stage 1 phase / gain margin | at least 45 deg / 10 dB | 103.5 deg / 13.9 dB | 96.5 deg / 13.2 dB (ff_hot) | extracted |
+| Stage 2 phase / gain margin | at least 45 deg / 10 dB | 106.2 deg / 12.9 dB | 101.7 deg / 12.5 dB (ff_hot) | extracted |
+| Offset loop phase margin (`dcoc_phase_margin`) | at least 45 deg | 91.0 deg | 90.6 deg (ff_hot) | extracted |
+| Bias start-up (`bias_startup`) | at most 50 us | 6.2 us | 9.0 us (ss_cold) | extracted |
+| Model upper edge against the transistors (`model_f_high`) | within 15 % | 4.1 % | 4.9 % (ff_cold) | model against extracted |
 | Trim logic bench failures (`logic_bench`) | 0 | 0 | (no corner) | RTL in Icarus |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | (no corner) | RTL in Icarus |
 | Worst setup / hold slack, slow and fast (`flow_setup_slack`, `flow_hold_slack`) | at least 0 ns | 78.0 / 0.21 ns | (both corners in one run) | routed logic |
@@ -79,31 +79,40 @@ Our own rows, in the same run:
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Stage 1 / stage 2 loop gain | 1.2 to 1.8 | 1.51 / 1.49 | 1.29 / 1.35 (ss_cold) to 1.64 / 1.55 (ff_hot) | extracted |
-| Stage width ratio | 1.5 to 2.5 | 1.98 | 1.92 to 2.04 | extracted |
-| Code 0 gain at 1.8 V, 27 C | at most 29 dB | 28.12 dB | 28.20 dB (ff) | extracted |
-| Code 15 gain at 1.8 V, 27 C | at least 31 dB | 31.88 dB | 31.76 dB (ss) | extracted |
-| Gain after trim at ff, -40 C, 1.62 V (`gain_fast_cold_low_supply`) | 26 to 34 dB | | 28.27 dB | extracted, code from the model |
-| Model gain error at 450 kHz (`model_gain`) | within 0.3 dB | 0.11 dB | 0.12 dB (ff_hot) | model against extracted |
-| Input pole over stage 1's cell pole (`input_pole_ratio`) | 0.75 to 1.0 | 0.91 | 0.90 (ss_hot) to 0.92 (ff_cold) | block runs |
+| Stage 1 / stage 2 loop gain | 1.2 to 1.8 | 1.48 / 1.52 | 1.32 / 1.44 (ss_cold) to 1.55 / 1.52 (ff_hot) | extracted |
+| Stage width ratio | 1.5 to 2.5 | 1.96 | 1.88 to 2.04 | extracted |
+| Code 0 gain at 1.8 V, 27 C | at most 29 dB | 28.28 dB | 28.41 dB (ff) | extracted |
+| Code 15 gain at 1.8 V, 27 C | at least 31 dB | 32.15 dB | 32.01 dB (ss) | extracted |
+| Gain after trim at ff, -40 C, 1.62 V (`gain_fast_cold_low_supply`) | 26 to 34 dB | | 29.12 dB | extracted, code from the model |
+| Gain after trim at every corner (`gain_flat`, stretch) | 29 to 31 dB | 30.15 dB | 29.29 dB (ss_cold) to 30.45 dB (ff_hot) | extracted, code from the model |
+| Trim accuracy at 1.8 V, 27 C (`trim_accuracy`) | within 0.25 dB of 30 dB | 0.21 dB | 0.23 dB (ss), 24 samples | extracted, code from the model |
+| Model gain error at 450 kHz (`model_gain`) | within 0.3 dB | 0.009 dB | 0.015 dB (ss_hot) | model against extracted |
+| Input pole over stage 1's cell pole (`input_pole_ratio`) | 0.75 to 1.0 | 0.90 | 0.88 (ss_hot) to 0.91 (ff_cold) | block runs |
+| Supply coupling at 4 MHz, input-referred, no mismatch (`supply_coupling`) | at most 100 uV/V | 8.4 uV/V | 27.9 uV/V (ss_hot) | extracted |
+| Supply current with `en` low, code 15 (`off_current`) | at most 1 uA | 0.15 nA | 9.1 nA (ff_hot) | extracted |
+| Wake time, codes 0 and 15, 8 samples (`wake_time`) | at most 100 us | 3 us | 5 us (ss_hot) | extracted |
 
 Each drawn stage has its own configuration, whose stage bench runs the
 stage extracted in the whole circuit, with the other cells as schematics
 and the top cell's wire estimates (`signoff run
-signoff/chala_stage1.toml` and `chala_stage2.toml`, 2026-12-22):
+signoff/chala_stage1.toml` and `chala_stage2.toml` in the same `make
+signoff`):
 
 | Row (our own) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage 1 gain at 450 kHz | 12.5 to 13.5 dB | 12.80 dB | 12.17 dB, missed | 13.31 dB |
-| Stage 1 upper -3 dB frequency | at least 3.2 MHz | 4.96 MHz | 3.95 MHz | 6.16 MHz |
-| Stage 2 gain at 450 kHz | 11.5 to 12.5 dB | 11.64 dB | 10.87 dB, missed | 12.27 dB |
-| Stage 2 upper -3 dB frequency | at least 6.4 MHz | 9.76 MHz | 8.03 MHz | 11.73 MHz |
+| Stage 1 gain at 450 kHz | 12.5 to 13.5 dB | 13.07 dB | 12.87 dB | 13.23 dB |
+| Stage 1 upper -3 dB frequency | at least 3.2 MHz | 4.99 MHz | 4.06 MHz | 6.06 MHz |
+| Stage 2 gain at 450 kHz | 11.5 to 12.5 dB | 12.09 dB | 11.71 dB | 12.38 dB |
+| Stage 2 upper -3 dB frequency | at least 6.4 MHz | 9.69 MHz | 8.21 MHz | 11.31 MHz |
 
-The stage gain rows' misses at ss_cold and the gain spread over mismatch
-stand in `signoff/pending`, which CI prints, each with its figure and
-reason. The crossings record in `doc/` holds the blocks' shortest benches
-and the trim bench at seven crossings of process, passives, supply and
-temperature (`make crossings`, outside CI).
+Every cell pair, and the input cell's pair, sits in an isolated p-well with
+its body on its common source, so that its gm*R follows the bias over
+temperature as the bias unit's does (design notes, "Stage gains over
+temperature"). The gain spread over mismatch and the input pad stand in
+`signoff/pending`, which CI prints, each with its figure and reason. The
+crossings record in `doc/` holds the blocks' shortest benches and the trim
+bench at seven crossings of process, passives, supply and temperature
+(`make crossings`, outside CI).
 
 ## Power-down
 
@@ -122,19 +131,21 @@ current from 0.8 to 0.98 ms, and raises `en` at 1 ms together with a
 40 mVpp 1010 burst of 100 half-bits at 500 kb/s. The wake time runs from
 the rise of `en` to the centre of the first half-bit from which every later
 one is right (the burst bench's criterion), and a run whose output is
-never right gives no figure. From `signoff sim signoff/chala.toml power
---corner C -j 2` at each corner on 2026-12-22, with both stages extracted
-and the bias, input cell and offset loop as schematics:
+never right gives no figure. From `signoff sim signoff/chala.toml power`
+on 2026-12-22, with both stages extracted and the bias, input cell and
+offset loop as schematics:
 
 | Row (our own) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Supply current with `en` low, code 15 (`off_current`) | at most 1 uA | 0.21 nA | 0.17 nA | 12.3 nA | 0.22 nA | 13.4 nA |
+| Supply current with `en` low, code 15 (`off_current`) | at most 1 uA | 0.15 nA | 0.11 nA | 8.0 nA | 0.15 nA | 9.1 nA |
 | Wake time, codes 0 and 15, 8 samples (`wake_time`) | at most 100 us | 3.0 us | 3.0 us | 5.0 us | 3.0 us | 3.0 us |
 
 The wake is counted in half-bits of 2 us. In every run the first half-bit,
 whose centre lies 1 us after the rise, is wrong because the bias is still
 starting. From the second (the third at ss_hot) every half-bit is right,
-on every sample and at both codes.
+on every sample and at both codes. Every sample woke in the same
+half-bit, so at 40 mVpp the offset that the loop has yet to rebuild does
+not show in this figure.
 
 ## Trim
 
@@ -166,11 +177,12 @@ and a `start` during a search restarts it. `start` must not be given within
 
 The trim bench searches against each sample's own model, whose trim law
 is taken leg by leg from that sample's block runs, and replays the code on
-its transistors. Over the nominal sample and 8 mismatch samples at each of
-tt, ss and ff, the gain after trim at 1.8 V and 27 C lies 29.86 to
-30.19 dB, within the 0.25 dB of the project row `trim_accuracy`, and two of
-the 27 trims end one code from the code nearest 30 dB (`signoff sim
-signoff/chala.toml trim --corner C -j 2`, stages extracted).
+its transistors. Over 8 mismatch samples at each of tt, ss and ff, the gain
+after trim at 1.8 V and 27 C lies 29.86 to 30.23 dB, within the 0.25 dB of
+the project row `trim_accuracy`. Five of the 24 trims end one code from
+the code nearest 30 dB, and the model reads within 0.02 dB of the
+transistors at the chosen code (`make signoff`, 2026-12-22, stages
+extracted).
 
 ## Drawn stages
 
