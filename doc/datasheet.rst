@@ -5,7 +5,7 @@ Chala is a limiting amplifier hard macro on SKY130 for the on-off-keyed
 wake-up receiver of a sensor chip. It takes a DC-blocked differential
 baseband from a 10 kohm source, gives 30 dB of gain from about 40 kHz to
 4 MHz after trim, and drives the chip's slicer with a differential swing
-limited near 170 mVpk. It runs from 1.62 to 1.98 V and from -40 to 125 C on
+limited near 180 mVpk. It runs from 1.62 to 1.98 V and from -40 to 125 C on
 about 35 uA. The gain is trimmed once on the tester by a 4-bit search,
 ``chala_trim``, which is synthesised with the chip's logic.
 
@@ -52,7 +52,7 @@ Pin         Direction  Domain  Level                                      Functi
 vdd         supply     vdd     1.62 to 1.98 V                             supply, about 35 uA
 vss         supply     vss     0 V                                        ground and substrate
 inp, inn    input      vdd     AC-coupled, 40 to 400 mVpp differential    baseband input, DC-blocked inside
-outp, outn  output     vdd     vdd - 90 mV common mode, 170 mVpk limited  to the slicer, 200 fF each
+outp, outn  output     vdd     vdd - 90 mV common mode, 180 mVpk limited  to the slicer, 200 fF each
 trim3..0    input      vdd     1.8 V CMOS, static                         gain trim code, trim3 the MSB
 en          input      vdd     1.8 V CMOS, active high                    enable; low powers the macro down
 ==========  =========  ======  =========================================  =================================
@@ -140,30 +140,28 @@ sample's own model at 1.8 V and 27 C from one ngspice session, runs the
 search in Icarus against that model with the tester's comparison, and
 replays the chosen code on the same sample's transistors. The model takes
 the gain of each trim leg from that session, so its gain follows the
-transistors' at every code. Trim accuracy at 1.8 V and 27 C, over the
-nominal sample and 8 mismatch samples at each process (``signoff sim
-signoff/chala.toml trim --corner C -j 2``, stages extracted, the other
-blocks schematic):
+transistors' at every code. Trim accuracy at 1.8 V and 27 C, over 8
+mismatch samples at each process (``make signoff`` of 2026-12-22, stages
+extracted, the other blocks schematic):
 
 =======  ================  ===============  ===============  ================
 Process  Gain after trim   Largest error    Codes off the    Model minus
          (dB)              from 30 dB (dB)  nearest code     transistors (dB)
 =======  ================  ===============  ===============  ================
-tt       29.91 to 30.13    0.13             none of 9        -0.012 to -0.010
-ss       29.87 to 30.18    0.18             1 of 9, by one   -0.016 to -0.014
-ff       29.86 to 30.19    0.19             1 of 9, by one   -0.009 to -0.006
+tt       29.94 to 30.21    0.21             1 of 8, by one   -0.015 to -0.012
+ss       29.86 to 30.23    0.23             3 of 8, by one   -0.019 to -0.017
+ff       29.90 to 30.19    0.19             1 of 8, by one   -0.010 to -0.007
 =======  ================  ===============  ===============  ================
 
 The trim is accurate to +-0.25 dB (project row ``trim_accuracy``). A
 search can end one code from the nearest when the sample's step near
-30 dB differs from 0.34 dB, or when the tester's reading lies within its
-0.01 dB tie of the target. Over all 16 codes the model's law stays within
-0.016 dB of the transistors.
+30 dB differs from the 0.34 dB that sets the target, or when the tester's
+reading lies within its 0.01 dB tie of the target. Over all 16 codes the
+model's law stays within 0.02 dB of the transistors.
 
-At the corners' own supply and temperature the nominal ff_cold sample
-gives 28.65 dB after trim in these runs, and 27.95 dB at 1.62 V. The whole
-run of 2026-12-22, made before the model took the legs from the block
-runs, gave 28.17 dB (ss_cold) to 31.64 dB (ff_hot).
+At the corners' own supply and temperature, the nominal samples give
+29.29 dB (ss_cold) to 30.45 dB (ff_hot) after trim in the same run, and
+29.12 dB at ff_cold with 1.62 V.
 
 The logic was taken through the stock OpenROAD flow for sky130hd at the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 %
@@ -197,25 +195,24 @@ half-bit is right when the output differential at its centre has the
 input's polarity and at least 50 mV, and the wake time runs from the rise
 of ``en`` to the centre of the first half-bit from which every later one
 is right. A burst that does not end in 16 right half-bits gives no figure.
-From ``signoff sim signoff/chala.toml power --corner C -j 2`` (2026-12-22) at each
-corner, extracted, with 8 mismatch samples at codes 0 and 15 for the wake:
+From ``signoff sim signoff/chala.toml power`` (2026-12-22) at each corner,
+extracted, with 8 mismatch samples at codes 0 and 15 for the wake:
 
 =======  ========================  ===================
 Corner   Supply current, ``en``    Wake time, worst of
          low, code 15 (nA)         16 samples (us)
 =======  ========================  ===================
-tt       0.21                      3.0
-ss_cold  0.17                      3.0
-ss_hot   12.3                      5.0
-ff_cold  0.22                      3.0
-ff_hot   13.4                      3.0
+tt       0.15                      3.0
+ss_cold  0.11                      3.0
+ss_hot   8.0                       5.0
+ff_cold  0.15                      3.0
+ff_hot   9.1                       3.0
 =======  ========================  ===================
 
 The budgets are at most 1 uA and 100 us at every corner. The wake time
 counts whole half-bits of 2 us. The first, centred 1 us after the rise,
 comes before the bias has started, and from the second every half-bit is
-right. At ss_hot it is the third, because the output first moves 3.3 us
-after the rise there, against 2.0 us at tt.
+right. At ss_hot it is the third.
 
 Model
 -----
@@ -227,18 +224,18 @@ scales the input cell's tail by the weight of each leg. The offset loop's
 feed and low-pass each carry an excess pole near 5 MHz, because the loop
 still sets about 0.4 dB of the gain at 450 kHz. Its parameters come from
 block runs of the whole circuit at each corner. Against the transistors of
-the same run (``signoff sim signoff/chala.toml model -j 2``, stages
+the same run (``make signoff`` of 2026-12-22, stages
 extracted, the other blocks schematic):
 
 =======  ===================  ===================  =================  ==================
 Corner   Upper edge, model    Upper edge,          Gain at 450 kHz,   Limited swing,
          (MHz)                transistors (MHz)    model error (dB)   model / transistors
 =======  ===================  ===================  =================  ==================
-tt       4.07                 4.21                 -0.006             170 / 170 mVpk
-ss_cold  3.19                 3.29                 -0.011             135 / 136 mVpk
-ss_hot   3.17                 3.25                 -0.011             218 / 217 mVpk
-ff_cold  5.15                 5.38                 -0.002             142 / 142 mVpk
-ff_hot   5.12                 5.31                 -0.003             227 / 225 mVpk
+tt       4.07                 4.25                 -0.009             185 / 184 mVpk
+ss_cold  3.27                 3.40                 -0.014             148 / 147 mVpk
+ss_hot   3.16                 3.28                 -0.015             236 / 234 mVpk
+ff_cold  5.22                 5.48                 -0.004             155 / 154 mVpk
+ff_hot   5.02                 5.25                 -0.005             245 / 243 mVpk
 =======  ===================  ===================  =================  ==================
 
 Area
@@ -246,18 +243,19 @@ Area
 
 Both gain stages are drawn. The rest is estimated from its devices' own
 area, times 1.2 for the MIM arrays and times 3 for transistors and
-resistors, which is about what the drawn stages needed for their small
-devices.
+resistors, which is about what the first drawn stages needed for their
+small devices. The stages as now drawn, with their shields and isolated
+p-wells, needed about half as much again.
 
 ============  ==========  ====================================================
 Block         Area (um2)  Source
 ============  ==========  ====================================================
-chala_stage1  5166        drawn, ``chala_stage1.area_um2`` (signoff run)
-chala_stage2  5996        drawn, ``chala_stage2.area_um2`` (signoff run)
+chala_stage1  7635        drawn, ``chala_stage1.area_um2`` (``make signoff``)
+chala_stage2  8933        drawn, ``chala_stage2.area_um2`` (``make signoff``)
 chala_input   15900       estimate, 20 pF of MIM for the high-pass
 chala_dcoc    19600       estimate, 18.8 pF of MIM and 4.7 Mohm of res_high_po
 chala_bias    8600        estimate
-total         55000       estimate, about 60000 with the top-level wiring
+total         61000       estimate, about 66000 with the top-level wiring
 ============  ==========  ====================================================
 
 Curves
@@ -298,8 +296,10 @@ the runs that the make target makes, each named below.
    needs 50 mV and for one of zero threshold. ``make ber``.
 
 Each half-bit is decided at its centre, and a bit is right only when both
-halves are. The first curve takes the chip's slicer to need 50 mV, as the
-burst bench does: an output inside +-50 mV counts as an error, so below
+halves are. The first curve takes the chip's slicer to need 50 mV, the
+slicer sensitivity that the design plan budgets for (Chala architecture,
+"Budgets") and the burst bench's bit criterion: an output inside +-50 mV
+counts as an error, so below
 about 3 mVpp every bit is wrong and the curve marks where the limited
 output reaches 50 mV (2000 errors in 2000 bits at 2 mVpp, 94 at 4 mVpp,
 none from 5 mVpp). It shows the gain, not the noise. The second curve is a
