@@ -313,6 +313,11 @@ each run on the schematic with ``ac --schematic --at trim_code=8
      - 13.07 / 12.87 / 13.24
      - 12.04 / 11.66 / 12.35
      - 30.09 / 29.22 / 30.16 / 29.80 / 30.78
+   * - 3 as drawn again, extracted, trimmed to the 30.31 dB target of
+       "Model and trim" below (``make signoff``)
+     - 13.07 / 12.87 / 13.23
+     - 12.09 / 11.71 / 12.38
+     - 30.15 / 29.29 / 30.19 / 29.54 / 30.45
 
 Over the five corners the third design's loop gains run 1.33 to 1.54
 (stage 1) and 1.40 to 1.47 (stage 2) on the schematic (``loops
