@@ -298,11 +298,12 @@ the runs that the make target makes, each named below.
 Each half-bit is decided at its centre, and a bit is right only when both
 halves are. The first curve takes the chip's slicer to need 50 mV, the
 slicer sensitivity that the design plan budgets for (Chala architecture,
-"Budgets") and the burst bench's bit criterion: an output inside +-50 mV
-counts as an error, so below
-about 3 mVpp every bit is wrong and the curve marks where the limited
-output reaches 50 mV (2000 errors in 2000 bits at 2 mVpp, 94 at 4 mVpp,
-none from 5 mVpp). It shows the gain, not the noise. The second curve is a
-slicer of zero threshold that holds its last decision while the output is
-exactly zero, which shows the noise-limited sensitivity of the amplifier
-itself: 127 errors at 0.5 mVpp, 1 at 1 mVpp and none from 2 mVpp.
+"Budgets") and the burst bench's bit criterion. An output inside +-50 mV
+counts as an error, so at 2 mVpp and below every bit is wrong, and the
+curve marks where the limited output reaches 50 mV (1475 errors in 2000
+bits at 3 mVpp, 123 at 4 mVpp, 1 at 5 mVpp and none from 6 mVpp). It
+shows the gain, not the noise. The second curve is a slicer of zero
+threshold that holds its last decision while the output is exactly zero,
+which shows the noise-limited sensitivity of the amplifier itself: 129
+errors at 0.5 mVpp, 1 at 1 mVpp and none from 2 mVpp (``make plots`` of
+2026-12-22, model at tt with the redrawn stages' block runs).
