@@ -264,7 +264,7 @@ The project row `supply_coupling` asks for at most 100 uV/V at 4 MHz at
 every corner and is met. The first drawn stages gave 731 uV/V at 4 MHz and
 tt, and the stages redrawn with shields 139 to 173 uV/V before the array's
 shields were run through and the feedback pair was given its source straps
-(design notes, drawn stages).
+(design notes, "Stages drawn again").
 
 The pictures are drawn by `doc/plot_layout.py` (`make pictures`).
 
@@ -336,7 +336,7 @@ LVS).
 | `model/` | the real-number model |
 | `rtl/` | the trim logic, its testbench, the tester model and the bench script |
 | `flow/` | the flow configuration, constraints, corner report and figure reader for `chala_trim` |
-| `benches/` | the ngspice decks (`ac`, `burst`, `offset`, `loops`, `startup`, `noise`, `power`, `stage`, `gmid`), the block runs and the model, trim and bit-error benches, their shared drive and fixtures, `measure.py`, and the crossings plan and its record writer |
+| `benches/` | the ngspice decks (`ac`, `burst`, `offset`, `loops`, `startup`, `noise`, `power`, `supply`, `stage`, `gmid`), the block runs and the model, trim and bit-error benches, their shared drive and fixtures, `measure.py`, and the crossings plan and its record writer |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
 | `tests/` | the project's own tests, typed-in report excerpts in `tests/cases/`, and the planted faults |
 | `doc/` | the datasheet and its curves, tables and their generators, the design review, the design notes, the crossings record, the layout pictures and their generator |
