@@ -41,7 +41,7 @@ gain_flat (stretch)       29 to 31   29.29     30.15             30.45    ss_col
 model_gain                <= 0.3     0.0038    0.009             0.0154   ff_cold / ss_hot                                                                   dB   model against extracted stages
 input_pole_ratio          0.75 to 1  0.8843    0.8956            0.9106   ss_hot / ff_cold                                                                   ..   model against extracted stages
 off_current               <= 1       0.0001145 0.0001473         0.009078 ss_cold code 15 / ff_hot code 15                                                   uA   extracted stages
-wake_time                 <= 100     3         3 to 3            3        tt code 0 sample 1 / tt code 0 sample 1                                            us   extracted stages
+wake_time                 <= 100     3         3 to 3            5        ff_cold code 0 sample 1 / ss_hot code 0 sample 1                                   us   extracted stages
 supply_coupling           <= 100     8.434     8.434             27.94    tt / ss_hot                                                                        uV/V extracted stages
 trim_accuracy             <= 0.25    0.0041    0.0083 to 0.2066  0.2308   ss_hot temp=27 vdd=1.8 sample 8 / ss_hot temp=27 vdd=1.8 sample 2                  dB   extracted stages, model search
 ========================= ========== ========= ================= ======== ================================================================================== ==== ==============================
