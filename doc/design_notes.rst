@@ -461,6 +461,17 @@ and the pole capacitors shrunk, which brought the edge back to 3.27 MHz
 and the peaking to 0.41 dB (``ac``, no mismatch). With the supply fixes
 above the stages extract 617 and 674 fF, and both figures stay there.
 
+**Two strips a load raised the stage gains.** Splitting each load into
+two strips of half the length adds a second contact head (about 590 ohm
+in the kit's model) in series, and on the schematic stage 1 rose from
+13.07 to 13.23 dB at tt and stage 2 from 12.04 to 12.25 dB, with stage 2
+at 12.54 dB at ff_hot, over its 12.5 dB ceiling. The strips went from
+32.27 to 31.75 um (stage 1) and from 23.44 to 23.05 um (stage 2), which
+gave 65.1 and 47.8 kohm a load at tt, as before the split, and the stage
+gains of the table in "Stage gains over temperature". The pole
+capacitors were shrunk in the same change (stage 1 by 5 % in side, stage
+2 by 10 %) for the shields' wiring above.
+
 **A via that rounded under its minimum size was left out.** Stage 2's
 array sat at an x that put the vdd vias' boxes at 0.255 um, and the kit's
 ``via1_draw`` returns without drawing below 0.26 um, so six strips lost
@@ -584,6 +595,13 @@ printed in the wrong unit. The bench lists ``off_current_ua`` under
 
 Benches and measurements
 ------------------------
+
+**A crossings run lost its layouts halfway.** ``make crossings`` and
+``make plots`` were started together, and both depend on ``make layout``,
+which deletes both GDS files before it draws them again. Ten crossings
+runs found no stage layout and failed. The record was made again with
+nothing else running (0 failures), so the two targets are run one after
+the other.
 
 **The stage bench left out the wiring between cells.** Its first version
 wired the five cells into a chain of its own, without the top cell's wire
