@@ -467,8 +467,8 @@ in the kit's model) in series, and on the schematic stage 1 rose from
 13.07 to 13.23 dB at tt and stage 2 from 12.04 to 12.25 dB, with stage 2
 at 12.54 dB at ff_hot, over its 12.5 dB ceiling. The strips went from
 32.27 to 31.75 um (stage 1) and from 23.44 to 23.05 um (stage 2), which
-gave 65.1 and 47.8 kohm a load at tt, as before the split, and the stage
-gains of the table in "Stage gains over temperature". The pole
+gave 65.1 and 47.8 kohm a load at tt (an operating point of the strips
+alone) and the stage gains of the table in "Stage gains over temperature". The pole
 capacitors were shrunk in the same change (stage 1 by 5 % in side, stage
 2 by 10 %) for the shields' wiring above.
 
