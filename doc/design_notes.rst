@@ -593,6 +593,13 @@ tt the off current prints as 0.0002 uA, which signoff refused as seemingly
 printed in the wrong unit. The bench lists ``off_current_ua`` under
 ``as_printed``, because the row's unit is uA and the value is right.
 
+**The wake row's samples ran at tt alone.** The first ``wake_time`` row
+named ``samples = 8`` and no corners, and signoff runs mismatch samples at
+the typical corner only unless the row lists its corners, so the whole run
+gave 16 wake figures, all at tt. The row now lists all five corners, and
+``signoff sim signoff/chala.toml power`` gives 80 figures from 3 to 5 us
+(ss_hot).
+
 Benches and measurements
 ------------------------
 
