@@ -31,19 +31,24 @@ $(VENV)/bin/python: doc/requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r doc/requirements.txt
 
-# both gain stages from one Magic script
-# Magic leaves with status 0 even when the script stops on an error, so the
+# every block's script, then the macro's, which reads their layouts
+# Magic leaves with status 0 even when a script stops on an error, so each
 # log and the written files are checked as well.
+LAYOUT_SCRIPTS := $(filter-out layout/common.tcl layout/chala.tcl,$(wildcard layout/*.tcl)) $(wildcard layout/chala.tcl)
+
 layout:
 	@mkdir -p build/layout
 	@rm -f $(LAYOUTS)
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/chala_stages.tcl < /dev/null > build/layout/magic.log 2>&1; status=$$?; \
-	  if [ $$status -ne 0 ] || grep -q '^Error' build/layout/magic.log; then \
-	    tail -n 20 build/layout/magic.log; exit 1; \
-	  fi
-	@for gds in $(LAYOUTS); do \
-	  test -s $$gds || { echo "layout: $$gds was not written" >&2; exit 1; }; \
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  log=build/layout/$$(basename $$script .tcl).log; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $$script < /dev/null > $$log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ] || grep -q '^Error' $$log; then \
+	    echo "layout: $$script failed" >&2; tail -n 20 $$log; exit 1; \
+	  fi; \
+	done
+	@for file in $(LAYOUTS); do \
+	  test -s $$file || { echo "layout: $$file was not written" >&2; exit 1; }; \
 	done
 	@echo "layout: $(LAYOUTS)"
 
@@ -69,7 +74,7 @@ gain-sigma: layout
 crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings/logs
 	@plan=$$(python3 benches/crossings.py plan) || exit 1; \
-	inputs="cells/*.spice cells/wires/*.spice layout/chala_stages.tcl benches/*.sp benches/*.spice benches/*.py \
+	inputs="cells/*.spice cells/wires/*.spice layout/*.tcl benches/*.sp benches/*.spice benches/*.py \
 	  benches/*.sv model/*.sv rtl/*.sv rtl/tb/*.sv benches/crossings.toml signoff/chala.toml signoff/chala.limits.toml"; \
 	before=$$(cat $$inputs | md5sum); \
 	commit=$$(git describe --always --dirty); \

@@ -1,0 +1,232 @@
+# Chala layout helpers: snapped shapes, vias, met1 tracks with met2 stubs, and generator devices
+
+# Every terminal drops a via1 and a vertical met2 stub onto a horizontal met1
+# track. Stubs from below and from above land in separate track bands, so no
+# two stubs share a column at the same height.
+set pitch 0.7
+set margin 0.8
+
+proc um {value} {
+    return "[format %.3f [expr {round($value * 200) / 200.0}]]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# The centre is snapped first, because a cut box that rounds below its
+# minimum size is silently left out by the kit's procedure.
+proc via {kind x y size} {
+    set half [expr {$size / 2.0}]
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+proc stub {x y1 y2} {
+    rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+}
+
+# stub from (x, y) down or up to the track of a net, and the track's reach
+# A stub onto one side of a pair runs on over the other side's track, so
+# that both sides' stubs are equally long and each crosses the other once.
+proc drop {x y net band} {
+    global track local partner
+    set target $track($net,$band)
+    set end $target
+    if {[info exists partner($net)] && [info exists track($partner($net),$band)]} {
+        set other $track($partner($net),$band)
+        set end [expr {$y < $target ? max($target, $other) : min($target, $other)}]
+    }
+    stub $x $y $end
+    if {![info exists local($net)]} {
+        via via1 $x $target 0.26
+        reach $net $band $x
+    }
+}
+
+proc tie {x y net {band low}} {
+    via via1 $x $y 0.26
+    drop $x $y $net $band
+}
+
+proc reach {net band x} {
+    global span
+    if {[info exists span($net,$band)]} {
+        lassign $span($net,$band) low high
+        set span($net,$band) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($net,$band) [list $x $x]
+    }
+}
+
+# Stubs land on the local src and tail tracks from both sides, so these are
+# met2, which the stubs simply join. Close stubs would otherwise leave met2
+# notches and via1 cuts too close together.
+proc local_track {net name x1 x2} {
+    global track local
+    set track($net,low) $track($name,low)
+    set local($net) 1
+    set y $track($name,low)
+    rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# every met1 track, just long enough for what lands on it
+# Both sides of a pair run exactly as far, and every shield runs the whole
+# band, so that each side sees the same neighbours along its length.
+proc lines {pairs spine} {
+    global track span
+    foreach band {low cap high} {
+        set far($band) $spine
+    }
+    foreach key [array names span] {
+        lassign [split $key ,] net band
+        set far($band) [expr {max($far($band), [lindex $span($key) 1])}]
+    }
+    foreach {a b} $pairs {
+        foreach band {low cap high} {
+            if {![info exists span($a,$band)] || ![info exists span($b,$band)]} {
+                continue
+            }
+            lassign $span($a,$band) low_a high_a
+            lassign $span($b,$band) low_b high_b
+            set joined [list [expr {min($low_a, $low_b)}] [expr {max($high_a, $high_b)}]]
+            set span($a,$band) $joined
+            set span($b,$band) $joined
+        }
+    }
+    foreach key [array names track vss.*] {
+        lassign [split $key ,] net band
+        set span($key) [list $spine $far($band)]
+    }
+    foreach key [array names span] {
+        lassign $span($key) low high
+        set y $track($key)
+        rect m1 [expr {$low - 0.3}] [expr {$y - 0.15}] [expr {$high + 0.3}] [expr {$y + 0.15}]
+    }
+}
+
+# substrate tap under a vss track
+proc tap {net x1 x2} {
+    global track
+    set y $track($net,low)
+    box [um $x1] [um [expr {$y - 0.085}]] [um $x2] [um [expr {$y + 0.085}]]
+    sky130::subconn_draw
+    sky130::mcon_draw
+}
+
+# n-well tap with its met1, as the kit's subconn_draw does for the substrate
+proc well_tap {x1 x2 y} {
+    box [um $x1] [um [expr {$y - 0.085}]] [um $x2] [um [expr {$y + 0.085}]]
+    paint nsc
+    pushbox
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+    popbox
+    sky130::mcon_draw
+}
+
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+# one generated cell per parameter set, placed by its origin
+proc generate {device args} {
+    global generated
+    set key "$device $args"
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::$device {*}$args]
+    }
+    return $generated($key)
+}
+
+proc place {name cell x y {orient 0}} {
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# NMOS geometry
+# With the gate contacts on top only, the generator centres the whole cell,
+# so the diffusion sits 0.155 um below the origin. Poly reaches 0.285 um below
+# the diffusion's half width and the gate contact 0.305 um above it.
+proc nmos_width {l nf} {
+    return [expr {$nf * ($l + 0.29) + 0.54}]
+}
+
+proc nmos {name w l nf x y} {
+    global mos
+    place $name [generate sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 topc 1 botc 0] $x $y
+    set mos($name) [list $w $l $nf $x $y]
+    if {$nf > 1} {
+        set step [expr {$l + 0.29}]
+        set left [expr {$x - ($nf - 1) * $step / 2.0 - $l / 2.0}]
+        set right [expr {$x + ($nf - 1) * $step / 2.0 + $l / 2.0}]
+        rect m1 $left [expr {$y + $w / 2.0 + 0.005}] $right [expr {$y + $w / 2.0 + 0.235}]
+    }
+}
+
+# stripes of one parity (0 source, 1 drain) to a net
+proc diffusion {name parity net} {
+    global mos
+    lassign $mos($name) w l nf x y
+    set step [expr {$l + 0.29}]
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        tie [expr {$x + ($i - $nf / 2.0) * $step}] [expr {$y - 0.155}] $net
+    }
+}
+
+# centre of the first gate contact
+proc gate_contact {name} {
+    global mos
+    lassign $mos($name) w l nf x y
+    set step [expr {$l + 0.29}]
+    return [list [expr {$x + (0.5 - $nf / 2.0) * $step}] [expr {$y + $w / 2.0 + 0.12}]]
+}
+
+proc gate {name net} {
+    lassign [gate_contact $name] x y
+    tie $x $y $net
+}
+
+proc transistor {name w l nf x y drain gate source} {
+    nmos $name $w $l $nf $x $y
+    diffusion $name 1 $drain
+    gate $name $gate
+    diffusion $name 0 $source
+}
+
+# tracks of one channel, from the bottom up; each vss in the list is a
+# shield of its own name
+proc channel {bottom nets band} {
+    global track pitch
+    set y [expr {$bottom + 0.15}]
+    set k 0
+    foreach net $nets {
+        if {$net eq "vss"} {
+            set net vss.$band.$k
+            incr k
+        }
+        set track($net,$band) $y
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch + 0.15}]
+}
+
+proc shields {band} {
+    global track
+    set names {}
+    foreach key [lsort -dictionary [array names track vss.$band.*]] {
+        lappend names [lindex [split $key ,] 0]
+    }
+    return $names
+}
+
