@@ -20,6 +20,9 @@ STAGE2_UNITS = (4.0, 0.6)
 # trim codes that the block run measures: both ends and each leg alone
 TRIM_CODES = (0, 1, 2, 4, 8, 15)
 
+# frequencies at which the model is judged, away from every fit point
+CHECK_FREQUENCIES = {"150k": 150e3, "1500k": 1.5e6}
+
 # nets of every wrdata file of the sweeps, in order
 NETS = ("source", "gate", "input", "s1_node1", "s1_node2", "s1_out", "s1_feedback",
         "s2_node1", "s2_node2", "s2_out", "s2_feedback", "filter", "sense")
@@ -352,6 +355,9 @@ def fit(folder, text):
                                    midband, "down") / 1e3,
         "idd_ua": drops["idd_ua"],
     }
+    for name, hz in CHECK_FREQUENCIES.items():
+        _, check = read_complex(os.path.join(folder, f"ac_check_{name}.txt"), CODE_NETS)
+        reference[f"gain_{name}_db"] = 20 * math.log10(abs(check["output"][0] / check["source"][0]))
     time, output = read_trace(os.path.join(folder, "tran_large.txt"))
     settled = [value for t, value in zip(time, output) if t >= time[-1] - 20e-6]
     reference["swing_mv"] = 1e3 * (max(settled) - min(settled)) / 2

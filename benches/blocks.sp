@@ -86,8 +86,17 @@ foreach code 0 1 2 4 8 15
   wrdata ac_code{$code}.txt v(src_p)-v(src_n) v(outp)-v(outn)
 end
 
-* limited swing: a 0.4 V differential tone at code 8
+* the chain at code 8 at two frequencies that no fit uses
 alterparam trim_code = 8
+reset
+option temp = $run_temp
+op
+ac lin 1 150k 150k
+wrdata ac_check_150k.txt v(src_p)-v(src_n) v(outp)-v(outn)
+ac lin 1 1.5meg 1.5meg
+wrdata ac_check_1500k.txt v(src_p)-v(src_n) v(outp)-v(outn)
+
+* limited swing: a 0.4 V differential tone at code 8
 alterparam tone = 0.4
 reset
 option temp = $run_temp

@@ -10,7 +10,7 @@ import blocks  # noqa: E402
 def run_model(folder, params, step_ns=0.5):
     """The model bench in Icarus, and its three figures."""
     return blocks.run_icarus(folder, params, ["model/chala_model.sv", "benches/model_tb.sv"],
-                             ["gain_db", "fh_mhz", "swing_mv"],
+                             ["gain_db", "fh_mhz", "swing_mv", "gain_150k_db", "gain_1500k_db"],
                              [f"-Pmodel_tb.STEP_NS={step_ns}"])
 
 
@@ -23,7 +23,14 @@ def main():
     model = run_model(folder, params)
 
     print(f"fh_error_pct = {abs(model['fh_mhz'] / transistors['fh_mhz'] - 1) * 100:.4f}")
-    print(f"gain_error_db = {abs(model['gain_db'] - transistors['gain_db']):.4f}")
+    # The gain is judged away from 450 kHz, where the offset loop's excess
+    # poles and the high-pass gain are fitted.
+    errors = {name: model[f"gain_{name}_db"] - transistors[f"gain_{name}_db"]
+              for name in blocks.CHECK_FREQUENCIES}
+    print(f"gain_error_db = {max(abs(error) for error in errors.values()):.4f}")
+    for name, error in errors.items():
+        print(f"gain_error_{name}_db = {error:.4f}")
+    print(f"gain_error_450k_db = {model['gain_db'] - transistors['gain_db']:.4f}")
     print(f"model_fh_mhz = {model['fh_mhz']:.4f}")
     print(f"transistor_fh_mhz = {transistors['fh_mhz']:.4f}")
     print(f"model_gain_db = {model['gain_db']:.4f}")

@@ -56,6 +56,12 @@ module model_tb;
     midband = amplitude / (SMALL_V / 2.0);
     $display("gain_db = %.6f", 20.0 * $log10(midband));
 
+    // gain where no block fit was taken
+    tone(150.0e3, SMALL_V, 60000.0, 10);
+    $display("gain_150k_db = %.6f", 20.0 * $log10(amplitude / (SMALL_V / 2.0)));
+    tone(1.5e6, SMALL_V, 10000.0, 20);
+    $display("gain_1500k_db = %.6f", 20.0 * $log10(amplitude / (SMALL_V / 2.0)));
+
     // upper -3 dB edge, the last fall through it going up from 1 MHz
     hz = 1.0e6;
     low_hz = 0.0;

@@ -59,12 +59,27 @@ def tester_readings(gains, code, expansion_db):
     return [gain + expansion_db * 10 ** ((gain - gains[code]) / 10) for gain in gains]
 
 
+def aim(gains, code, expansion_db, boundaries=range(4, 8)):
+    """The target that puts the search's threshold midway between neighbouring codes.
+
+    The search keeps code k + 1 when its reading lies at or below the target,
+    so the threshold falls midway between codes k and k + 1 when the target
+    is 30 dB plus half the step plus the tester's expansion at code k + 1.
+    It is averaged over the steps between the codes that searches end on.
+    """
+    readings = tester_readings(gains, code, expansion_db)
+    targets = [AIM_DB + (gains[k + 1] - gains[k]) / 2 + readings[k + 1] - gains[k + 1]
+               for k in boundaries]
+    return sum(targets) / len(targets)
+
+
 def law_error(params, gains, code, small_db):
-    """Worst model minus transistor gain over every code, the model's taken from its law."""
+    """Worst model minus transistor gain over the codes that the law was not fitted at."""
     legs = [params[f"IN_TAIL_LEG{leg}"] for leg in range(4)]
     tails = [blocks.trim_tail(other, params["IN_TAIL_BASE"], legs) for other in range(16)]
     model = [small_db + 20 * params["IN_ALPHA"] * math.log10(tail / tails[code]) for tail in tails]
-    return max((m - g for m, g in zip(model, gains)), key=abs)
+    return max((model[other] - gains[other] for other in range(16) if other not in blocks.TRIM_CODES),
+               key=abs)
 
 
 def main():
@@ -110,6 +125,7 @@ def main():
     print(f"model_error_db = {model_small - room_gains[code]:.4f}")
     print(f"law_error_db = {law_error(params, room_gains, code, model_small):.4f}")
     print(f"tester_expansion_db = {expansion:.4f}")
+    print(f"target_db = {aim(room_gains, code, expansion):.4f}")
 
 
 if __name__ == "__main__":

@@ -151,6 +151,26 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(readings[8] - steps()[8], 0.14 * 10 ** 0.03, places=9)
         self.assertLess(readings[6] - steps()[6], 0.14)
 
+    def test_target_midway_between_codes(self):
+        # even steps of 0.3 dB and no expansion: half a step above 30 dB
+        gains = [28.0 + 0.3 * code for code in range(16)]
+        self.assertAlmostEqual(trim.aim(gains, 7, 0.0), 30.15, places=9)
+        # the expansion at code k + 1 adds to the target
+        self.assertAlmostEqual(trim.aim(gains, 6, 0.1),
+                               30.15 + sum(0.1 * 10 ** ((gains[k + 1] - gains[6]) / 10)
+                                           for k in range(4, 8)) / 4, places=9)
+
+    def test_target_follows_the_steps_at_the_searched_codes(self):
+        gains = [28.0 + 0.3 * code for code in range(16)]
+        wide = list(gains)
+        for code in range(5, 16):
+            wide[code] += 0.1 * min(code - 4, 4)
+        # steps of 0.4 dB between codes 4 and 8 move the target by 0.05 dB
+        self.assertAlmostEqual(trim.aim(wide, 7, 0.0), 30.2, places=9)
+        far = list(gains)
+        far[12] += 1.0
+        self.assertAlmostEqual(trim.aim(far, 7, 0.0), 30.15, places=9)
+
     def parameters(self, alpha=0.9):
         legs = [0.04, 0.08, 0.16, 0.32]
         params = {"IN_ALPHA": alpha, "IN_TAIL_BASE": 0.68}
@@ -174,10 +194,19 @@ class Figures(unittest.TestCase):
         gains = self.law(params, 30.1, 7)
         for low, high in ((-0.05, 0.03), (-0.03, 0.05)):
             sweep = list(gains)
-            sweep[2] -= low
+            sweep[3] -= low
             sweep[12] -= high
             worst = low if abs(low) > abs(high) else high
             self.assertAlmostEqual(trim.law_error(params, sweep, 7, 30.1), worst, places=12)
+
+    def test_codes_of_the_fit_are_left_out(self):
+        params = self.parameters()
+        gains = self.law(params, 30.1, 7)
+        sweep = list(gains)
+        for code in blocks.TRIM_CODES:
+            sweep[code] -= 0.2
+        sweep[13] -= 0.01
+        self.assertAlmostEqual(trim.law_error(params, sweep, 7, 30.1), 0.01, places=12)
 
 
 if __name__ == "__main__":
