@@ -6,7 +6,7 @@ CORNER ?= tt
 
 LAYOUTS := build/layout/chala_stage1.gds build/layout/chala_stage2.gds
 
-.PHONY: all signoff test bench gmid gain-sigma layout pictures crossings plots ber flow characteristics
+.PHONY: all signoff test bench gmid gain-sigma trim-held-out layout pictures crossings plots ber flow characteristics
 
 # matplotlib for the datasheet curves, in a venv of the project's own
 VENV := build/venv
@@ -68,6 +68,11 @@ gmid:
 # its configuration lies outside signoff/, so CI does not run it
 gain-sigma: layout
 	signoff sim benches/gain_sigma.toml ac --corner tt --out build/gain-sigma
+
+# the trim over 8 samples at each of tt, ss and ff from another draw than the
+# trim rows' own; nothing in the search was set on these samples (outside CI)
+trim-held-out: layout
+	signoff sim signoff/chala.toml trim --seed 2 --corner tt,ss_hot,ff_cold -j 8 --out build/trim-held-out
 
 # each block's shortest bench at the crossings, then doc/crossings.rst; its
 # configuration lies outside signoff/, so CI does not run it

@@ -17,8 +17,13 @@ Rtrim0 trim0_drive trim0 1k
 
 * enable as a 1.8 V CMOS level that follows the supply ramp
 * It is high throughout unless a deck sets en_start = 0 and the time of its
-* rise, en_rise.
+* rise, en_rise, or drops it at en_drop for en_off (and at en_drop2 for
+* en_off2), with 10 ns edges, each low time taken at half the supply.
 .param en_start=1 en_rise=1
-Ven_level en_level 0 pwl(0 {en_start} {en_rise} {en_start} {en_rise + 50n} 1)
+.param en_drop=1 en_off=1u en_drop2=2 en_off2=1u
+Ven_level en_level en_toggle pwl(0 {en_start} {en_rise} {en_start} {en_rise + 50n} 1)
+Ven_toggle en_toggle 0 pwl(0 0 {en_drop - 5n} 0 {en_drop + 5n} -1 {en_drop + en_off - 5n} -1
++ {en_drop + en_off + 5n} 0 {en_drop2 - 5n} 0 {en_drop2 + 5n} -1 {en_drop2 + en_off2 - 5n} -1
++ {en_drop2 + en_off2 + 5n} 0)
 Ben en_drive 0 v = v(vdd)*v(en_level)
 Ren en_drive en 1k

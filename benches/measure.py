@@ -13,8 +13,9 @@ IDLE_WINDOW = 50e-6     # s, supply current is averaged this long before a burst
 SETTLE_BAND = 0.05      # share of the final value
 LIVE_PROXY = 0.010      # V, least final load drop of a running tail
 STAGE_REFERENCE = 300e3 # Hz, flat part of a gain stage's loop
-LEAST_OFF = 1e-3        # s, en low before its rise
-WAKE_RUN = 16           # half-bits, least run of right ones that ends the burst
+WAKE_BAND = 0.025       # V, output this close to its final value has woken
+FINAL_WINDOW = 20e-6    # s, end of a run whose mean is the output's final value
+WAKE_RUN = 16           # half-bits, least run of right ones that ends a window
 
 
 class MeasureError(Exception):
@@ -198,57 +199,121 @@ def burst_figures(path):
     return figures
 
 
-def wake_figures(path):
-    """Time from the rise of en to the first right half-bit of the burst.
+def enable_edges(time, enable, supply):
+    """Times at which en crosses half the full supply, each with its direction."""
+    threshold = max(supply) / 2
+    if threshold <= 0:
+        raise MeasureError("the supply never rises")
+    edges = []
+    for index in range(1, len(enable)):
+        before, after = enable[index - 1] >= threshold, enable[index] >= threshold
+        if before != after:
+            edges.append((crossing(time, enable, index, threshold), after))
+    return edges
 
-    A half-bit is one bit interval of the 1010 burst, and it is right when
-    the output at its centre has the input's polarity and at least
-    BIT_MARGIN. The wake is the centre of the first half-bit from which
-    every later one in the burst is right, so an early lucky half-bit
-    inside the settling does not count. The burst must end in at least
+
+def power_figures(path):
+    """Start-up and wake after the one rise of en, with no input.
+
+    The start-up runs from the rise to every tail's load drop within
+    SETTLE_BAND of its final value. The wake runs from the rise to the
+    last time that the differential output lies more than WAKE_BAND from its
+    final value, the mean over the last FINAL_WINDOW, so it carries the
+    offset that the offset loop cancels afresh after every power-down.
+    """
+    time, (vout, enable, supply, *drops) = read_columns(path, 6)
+    edges = enable_edges(time, enable, supply)
+    if len(edges) != 1 or not edges[0][1]:
+        raise MeasureError(f"{path}: en must rise once from low, it has {len(edges)} edges")
+    rise = edges[0][0]
+
+    tail = [v for t, v in zip(time, vout) if t >= time[-1] - FINAL_WINDOW]
+    if time[-1] - rise <= FINAL_WINDOW or len(tail) < 10:
+        raise MeasureError(f"{path}: the run ends too soon after the rise of en")
+    final = sum(tail) / len(tail)
+    # A final value that still drifts would move the wake with it.
+    if max(tail) - min(tail) > WAKE_BAND / 10:
+        raise MeasureError(f"{path}: the output still moves by {(max(tail) - min(tail)) * 1e3:.3g} mV "
+                           f"over the last {FINAL_WINDOW * 1e6:g} us of the run")
+    last_out = rise
+    for t, v in zip(time, vout):
+        if t > rise and abs(v - final) > WAKE_BAND:
+            last_out = t
+
+    # tails: only the part after the rise, so that the power-down's own
+    # zero drop does not count as a tail out of its band
+    after = [k for k, t in enumerate(time) if t >= rise]
+    settle = settle_time([time[k] for k in after], [[values[k] for k in after] for values in drops], rise)
+    return {
+        "wake_us": (last_out - rise) * 1e6,
+        "final_mv": final * 1e3,
+        "en_settle_us": settle * 1e6,
+    }
+
+
+def woken(centres, right, rise, stop):
+    """Centre of the first half-bit in (rise, stop) from which every later one there is right."""
+    inside = [(centre, ok) for (centre, _), ok in zip(centres, right) if rise < centre < stop]
+    first = len(inside)
+    while first > 0 and inside[first - 1][1]:
+        first -= 1
+    if len(inside) - first < WAKE_RUN:
+        return None
+    return inside[first][0]
+
+
+def toggle_figures(path):
+    """The burst after each of two drops of en while the burst runs.
+
+    en rises with the supply, runs, and drops twice. The wake after each drop
+    runs from its rise to the centre of the first half-bit from which every
+    later one up to the next drop, or the end of the burst, is right. Each
+    window, the running one before the first drop as well, must end in
     WAKE_RUN right half-bits, or no figure is given.
     """
     time, (vout, vin, enable, supply) = read_columns(path, 4)
-    threshold = max(supply) / 2
-    if threshold <= 0:
-        raise MeasureError(f"{path}: the supply never rises")
-    rise_index = next((k for k, v in enumerate(enable) if v >= threshold), None)
-    if rise_index is None or rise_index == 0:
-        raise MeasureError(f"{path}: en never rises from low")
-    rise = crossing(time, enable, rise_index, threshold)
-    if rise - time[0] < LEAST_OFF:
-        raise MeasureError(f"{path}: en was low for only {(rise - time[0]) * 1e6:.4g} us")
-    if any(v < threshold for v in enable[rise_index:]):
-        raise MeasureError(f"{path}: en falls again after its rise")
-
+    edges = enable_edges(time, enable, supply)
+    directions = [rising for _, rising in edges]
+    if directions != [True, False, True, False, True]:
+        raise MeasureError(f"{path}: en must rise, then drop and rise twice, "
+                           f"it has {len(edges)} edges")
     bursts = find_bursts(time, vin)
     if len(bursts) != 1:
         raise MeasureError(f"{path}: {len(bursts)} bursts in the input, expected 1")
     start, end, amplitude, boundaries = bursts[0]
     centres, bit = bit_centres(time, vin, boundaries)
-    if abs(start - rise) > bit / 4:
-        raise MeasureError(f"{path}: the burst starts {(start - rise) * 1e6:.4g} us from the rise of en")
-
     right = [polarity * interpolate(time, vout, centre) >= BIT_MARGIN for centre, polarity in centres]
-    first = len(right)
-    while first > 0 and right[first - 1]:
-        first -= 1
-    if len(right) - first < WAKE_RUN:
-        raise MeasureError(f"{path}: the burst ends in {len(right) - first} right half-bits, "
-                           f"fewer than {WAKE_RUN}, so the output never settled")
-    return {
-        "wake_us": (centres[first][0] - rise) * 1e6,
-        "wake_reach_us": (centres[-WAKE_RUN][0] - rise) * 1e6,
-        "wrong_half_bits": right.count(False),
-    }
+
+    rises = [t for t, rising in edges if rising]
+    falls = [t for t, rising in edges if not rising]
+    if not (start < falls[0] and falls[1] < end):
+        raise MeasureError(f"{path}: both drops of en must fall inside the burst")
+    if woken(centres, right, max(rises[0], start), falls[0]) is None:
+        raise MeasureError(f"{path}: the output was not deciding every half-bit before en dropped")
+
+    figures = {}
+    for number, (fall, rise, stop) in enumerate(zip(falls, rises[1:], (falls[1], end)), 1):
+        centre = woken(centres, right, rise, stop)
+        if centre is None:
+            raise MeasureError(f"{path}: after drop {number} the burst ends in fewer than "
+                               f"{WAKE_RUN} right half-bits, so the output never settled")
+        figures[f"off{number}_us"] = (rise - fall) * 1e6
+        figures[f"wake{number}_us"] = (centre - rise) * 1e6
+    figures["toggle_wake_us"] = max(figures["wake1_us"], figures["wake2_us"])
+    return figures
 
 
-def settle_time(time, supply, proxies):
-    """Time from the supply at 90% to the last proxy inside its band, in seconds."""
+def supply_ready(time, supply):
+    """Time at which the supply reaches 90% of its final value."""
     target = 0.9 * max(supply)
     ready = next((t for t, v in zip(time, supply) if v >= target), None)
     if ready is None:
         raise MeasureError("the supply never reaches 90%")
+    return ready
+
+
+def settle_time(time, proxies, ready):
+    """Time from `ready` to the last proxy inside its band, in seconds."""
     worst = ready
     for values in proxies:
         final = values[-1]
@@ -275,7 +340,7 @@ def startup_figures(paths):
         if len(first) < 4 or len(first) % 2:
             raise MeasureError(f"{path}: expected the supply and at least one tail")
         time, columns = read_columns(path, len(first) // 2)
-        settle = settle_time(time, columns[0], columns[1:])
+        settle = settle_time(time, columns[1:], supply_ready(time, columns[0]))
         figures[f"settle_{name}_us"] = settle * 1e6
         worst = settle if worst is None else max(worst, settle)
     figures["settle_us"] = worst * 1e6
@@ -388,12 +453,14 @@ def main(arguments):
         elif arguments[:1] == ["loops"]:
             figures = loop_figures(folder)
         elif arguments[:1] == ["power"]:
-            figures = wake_figures(os.path.join(folder, "power.txt"))
+            figures = power_figures(os.path.join(folder, "power.txt"))
+        elif arguments[:1] == ["toggle"]:
+            figures = toggle_figures(os.path.join(folder, "toggle.txt"))
         elif arguments[:1] == ["startup"]:
             figures = startup_figures([(name, os.path.join(folder, f"startup_{name}.txt"))
                                        for name in ("fast", "slow")])
         else:
-            print("usage: measure.py burst|loops|power|startup", file=sys.stderr)
+            print("usage: measure.py burst|loops|power|startup|toggle", file=sys.stderr)
             return 2
     except (MeasureError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)

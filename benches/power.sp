@@ -1,40 +1,29 @@
-Chala power: supply current with en low, and the wake time after en rises
+Chala power: supply current with en low, then the start-up and the output's settling after en rises
 .include benches/fixture.spice
-.param en_start=0 en_rise=1m
-.param bit=2u edge=50n small=40m bits=100
+.param en_start=0 en_rise=200u
 
-* The supply ramps with en low, so the offset loop holds nothing when en
-* rises, as after a long power-down.
+* The supply ramps with en low, so the offset loop's capacitor holds
+* nothing when en rises. A power-down of more than 1 ms leaves the same
+* state, since the capacitor decays with 94 us.
 Vdd vdd 0 pwl(0 0 10u {vdd})
-
-* a 1010 burst at 40 mVpp that starts with the rise of en, built as in the
-* burst bench: a window of minus a quarter swing a side and a pulse on
-* every '1' bit
-Vwindow_p src_p data_p pulse(0 {-small/4} {en_rise} {edge} {edge} {bits*bit - edge} 1 1)
-Vdata_p data_p 0 pulse(0 {small/2} {en_rise} {edge} {edge} {bit - edge} {2*bit} {bits/2})
-Vwindow_n src_n data_n pulse(0 {small/4} {en_rise} {edge} {edge} {bits*bit - edge} 1 1)
-Vdata_n data_n 0 pulse(0 {-small/2} {en_rise} {edge} {edge} {bit - edge} {2*bit} {bits/2})
+Vsource_p src_p 0 0
+Vsource_n src_n 0 0
 
 .control
-save vdd#branch vdd en outp outn src_p src_n
+save vdd#branch vdd en outp outn xdut.in_outp xdut.in_outn xdut.s1_outp xdut.s1_outn
+tran 100n 350u 0 250n
 
-* The step is held to 250 ns all through, so that no bit centre is read
-* from a long interpolated step. At ss_cold a 20 ns step gave the same wake
-* and bit-centre outputs within 1 mV once the first overshoot had passed.
-tran 100n 1.21m 0 250n
-
-* off current, late in the power-down
-meas tran idd_off avg i(vdd) from=0.8m to=0.98m
+* off current, once the power-down has settled
+meas tran idd_off avg i(vdd) from=150u to=195u
 let off_current_ua = -idd_off*1e6
 echo "off_current_ua = $&off_current_ua"
 
-* The wake is taken by measure.py from the rise of en to the centre of the
-* first half-bit (2 us of one polarity) from which every later one is
-* right, so a lucky half-bit during the settling does not count. A burst
-* that does not end in 16 right half-bits gives no figure, so a wake of up
-* to 169 us is measured as such.
+* measure.py takes the start-up from the tails' load drops and the wake
+* from the differential output, which carries the sample's own offset
 let output = v(outp) - v(outn)
-let input = v(src_p) - v(src_n)
-wrdata power.txt output input v(en) v(vdd)
+let input_drop = v(vdd) - (v(xdut.in_outp) + v(xdut.in_outn))/2
+let stage1_drop = v(vdd) - (v(xdut.s1_outp) + v(xdut.s1_outn))/2
+let stage2_drop = v(vdd) - (v(outp) + v(outn))/2
+wrdata power.txt output v(en) v(vdd) input_drop stage1_drop stage2_drop
 .endc
 .end

@@ -164,7 +164,7 @@ class StartupTest(unittest.TestCase):
         tau = 2e-6
         path = ramp_trace(self.folder.name, "fast", ramp, [tau, tau / 4])
         time, columns = measure.read_columns(path, 3)
-        settle = measure.settle_time(time, columns[0], columns[1:])
+        settle = measure.settle_time(time, columns[1:], measure.supply_ready(time, columns[0]))
         expected = ramp + tau * math.log(20) - 0.9 * ramp
         self.assertAlmostEqual(settle, expected, delta=0.02 * expected)
 
@@ -172,7 +172,7 @@ class StartupTest(unittest.TestCase):
         for taus in ([1e-6, 4e-6], [4e-6, 1e-6]):
             path = ramp_trace(self.folder.name, "fast", 1e-6, taus)
             time, columns = measure.read_columns(path, 3)
-            settle = measure.settle_time(time, columns[0], columns[1:])
+            settle = measure.settle_time(time, columns[1:], measure.supply_ready(time, columns[0]))
             self.assertAlmostEqual(settle, 0.1e-6 + 4e-6 * math.log(20), delta=0.1e-6)
 
     def test_worse_ramp_is_reported(self):
@@ -188,104 +188,204 @@ class StartupTest(unittest.TestCase):
         path = ramp_trace(self.folder.name, "fast", 1e-6, [1e-6, 1e-6], finals=(0.093, 0.0))
         time, columns = measure.read_columns(path, 3)
         with self.assertRaises(measure.MeasureError):
-            measure.settle_time(time, columns[0], columns[1:])
+            measure.settle_time(time, columns[1:], measure.supply_ready(time, columns[0]))
 
     def test_unsettled_tail_is_refused(self):
         path = ramp_trace(self.folder.name, "fast", 1e-6, [1e-6, 1e-6], delay=200e-6)
         time, columns = measure.read_columns(path, 3)
         with self.assertRaises(measure.MeasureError):
-            measure.settle_time(time, columns[0], columns[1:])
+            measure.settle_time(time, columns[1:], measure.supply_ready(time, columns[0]))
 
 
-def wake_trace(folder, wake_bit, rise=1e-3, bits=100, swing=0.17, sign=1, lucky=None,
-               en_falls=None):
-    """en low from t = 0 and a 1010 burst from its rise; the output follows
-    the burst's polarity from half-bit `wake_bit` on and is inverted before,
-    except for the half-bits listed in `lucky`."""
+def power_trace(folder, offset=0.15, tau=10e-6, rise=200e-6, stop=350e-6, final=0.004,
+                drop_tau=3e-6, rises=1):
+    """en low from t = 0 and high from `rise`; the output jumps to `offset`
+    at the rise and decays to `final` with `tau`, and the tails' load drops
+    settle with `drop_tau`."""
     path = os.path.join(folder, "power.txt")
-    times = [k * 1e-6 for k in range(int(rise / 1e-6))]
-    stop = rise + bits * BIT + 10e-6
-    times += [rise + k * 25e-9 for k in range(int((stop - rise) / 25e-9) + 1)]
+    steps = 7000
     with open(path, "w") as handle:
-        for t in times:
+        for k in range(steps + 1):
+            t = stop * k / steps
             supply = 1.8 * min(1.0, t / 10e-6)
             enable = supply * min(1.0, max(0.0, (t - rise) / EDGE))
-            if en_falls is not None and t > en_falls:
+            if rises == 2 and rise + 40e-6 < t < rise + 60e-6:
                 enable = 0.0
-            vin = 0.0
-            vout = 0.0
-            if rise <= t <= rise + bits * BIT + EDGE:
-                position = t - rise
-                bit = min(int(position // BIT), bits - 1)
-                polarity = 1 if bit % 2 == 0 else -1
-                into = position - bit * BIT
-                previous = 0.0 if bit == 0 else -polarity
-                if into < EDGE:
-                    vin = 0.02 * (previous + (polarity - previous) * into / EDGE)
-                elif bit == bits - 1 and position > bits * BIT:
-                    vin = 0.02 * polarity * (1 - (position - bits * BIT) / EDGE)
-                else:
-                    vin = 0.02 * polarity
-                settled = bit >= wake_bit or (lucky is not None and bit in lucky)
-                vout = sign * (swing if settled else -swing) * polarity
-            handle.write(f" {t:.9e} {vout:.6e} {t:.9e} {vin:.6e} {t:.9e} {enable:.6e}"
-                         f" {t:.9e} {supply:.6e}\n")
+            after = t - rise
+            vout = 0.0 if after < 0 else final + (offset - final) * math.exp(-after / tau)
+            drops = [0.0 if after < 0 else level * (1 - math.exp(-after / drop_tau))
+                     for level in (0.093, 0.090, 0.088)]
+            fields = [vout, enable, supply] + drops
+            handle.write("".join(f" {t:.9e} {value:.6e}" for value in fields) + "\n")
     return path
 
 
-class WakeTest(unittest.TestCase):
+class PowerTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def wake(self, wake_bit, **options):
-        return measure.wake_figures(wake_trace(self.folder.name, wake_bit, **options))
+    def power(self, **options):
+        return measure.power_figures(power_trace(self.folder.name, **options))
+
+    def test_wake_of_a_known_decay(self):
+        # 146 mV above the final value falls to 25 mV after tau * ln(146 / 25)
+        figures = self.power()
+        self.assertAlmostEqual(figures["wake_us"], 10 * math.log(146 / 25), delta=0.1)
+        self.assertAlmostEqual(figures["final_mv"], 4.0, delta=0.01)
+
+    def test_either_sign_of_offset(self):
+        low = self.power(offset=-0.146, final=0.0)["wake_us"]
+        high = self.power(offset=0.146, final=0.0)["wake_us"]
+        self.assertAlmostEqual(low, high, delta=0.05)
+        self.assertAlmostEqual(high, 10 * math.log(146 / 25), delta=0.1)
+
+    def test_slower_decay_is_later(self):
+        self.assertAlmostEqual(self.power(tau=20e-6)["wake_us"], 20 * math.log(146 / 25), delta=0.2)
+
+    def test_an_output_that_never_leaves_the_band_wakes_at_once(self):
+        self.assertEqual(self.power(offset=0.01)["wake_us"], 0.0)
+
+    def test_start_up_from_the_rise_of_en(self):
+        # each drop reaches 95 % after drop_tau * ln 20
+        figures = self.power(drop_tau=4e-6)
+        self.assertAlmostEqual(figures["en_settle_us"], 4 * math.log(20), delta=0.1)
+
+    def test_an_output_still_moving_gives_no_figure(self):
+        with self.assertRaises(measure.MeasureError):
+            self.power(tau=60e-6)
+
+    def test_en_dropping_again_is_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            self.power(rises=2)
+
+    def test_garbled_and_missing_traces_are_refused(self):
+        path = power_trace(self.folder.name)
+        with open(path, "a") as handle:
+            handle.write(" 3.6e-04 1.0e-01 3.6e-04 2.0e-02\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.power_figures(path)
+        os.remove(path)
+        with self.assertRaises(measure.MeasureError):
+            measure.power_figures(path)
+
+
+TOGGLE_START = 20e-6
+TOGGLE_STOP = 620e-6
+
+
+def toggle_trace(folder, wakes=(5, 0), drops=(300e-6, 470e-6), offs=(20e-6, 50e-9), sign=1,
+                 swing=0.17, lucky=(), running=2):
+    """A 1010 burst from 20 to 620 us and en dropped twice; after each rise
+    the output is inverted for `wakes` half-bits and then follows the burst,
+    except for the half-bits listed in `lucky`, which are right anyway. The
+    output is zero while en is low."""
+    path = os.path.join(folder, "toggle.txt")
+    steps = 25600
+    rises = [drop + off for drop, off in zip(drops, offs)]
+    with open(path, "w") as handle:
+        for k in range(steps + 1):
+            t = 640e-6 * k / steps
+            supply = 1.8 * min(1.0, t / 10e-6)
+            low = any(drop <= t < rise for drop, rise in zip(drops, rises))
+            enable = 0.0 if low else supply
+            vin = 0.0
+            vout = 0.0
+            if TOGGLE_START <= t <= TOGGLE_STOP:
+                position = t - TOGGLE_START
+                bit = int(position // BIT)
+                polarity = 1 if bit % 2 == 0 else -1
+                into = position - bit * BIT
+                if into < EDGE:
+                    previous = 0.0 if bit == 0 else -polarity
+                    vin = 0.02 * (previous + (polarity - previous) * into / EDGE)
+                else:
+                    vin = 0.02 * polarity
+                if position > TOGGLE_STOP - TOGGLE_START - EDGE:
+                    vin = 0.0
+                since = [bit - first_bit(rise) for rise in [0.0] + rises if t >= rise]
+                needed = ([running] + list(wakes))[len(since) - 1]
+                settled = since[-1] >= needed or bit in lucky
+                vout = 0.0 if low else sign * (swing if settled else -swing) * polarity
+            handle.write(f" {t:.9e} {vout:.6e} {t:.9e} {vin:.6e} {t:.9e} {enable:.6e}"
+                         f" {t:.9e} {supply:.6e}\n")
+    return path
+
+
+def first_bit(rise):
+    """Index of the first half-bit whose centre lies after `rise`."""
+    return max(0, math.ceil((rise - TOGGLE_START) / BIT - 0.5))
+
+
+def first_centre_after(rise, half_bits):
+    return TOGGLE_START + (first_bit(rise) + half_bits + 0.5) * BIT
+
+
+class ToggleTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def toggle(self, **options):
+        return measure.toggle_figures(toggle_trace(self.folder.name, **options))
 
     def test_wake_is_the_centre_of_the_first_right_half_bit(self):
-        self.assertAlmostEqual(self.wake(10)["wake_us"], 21.0, delta=0.05)
-        self.assertAlmostEqual(self.wake(20)["wake_us"], 41.0, delta=0.05)
+        figures = self.toggle(wakes=(5, 0))
+        self.assertAlmostEqual(figures["wake1_us"], (first_centre_after(320e-6, 5) - 320e-6) * 1e6,
+                               delta=0.05)
+        self.assertAlmostEqual(figures["wake2_us"],
+                               (first_centre_after(470.05e-6, 0) - 470.05e-6) * 1e6, delta=0.05)
+        self.assertAlmostEqual(figures["off1_us"], 20.0, delta=0.05)
+        self.assertAlmostEqual(figures["off2_us"], 0.05, delta=0.03)
+
+    def test_worse_drop_wins_in_either_order(self):
+        for wakes in ((3, 12), (12, 3)):
+            figures = self.toggle(wakes=wakes)
+            self.assertEqual(figures["toggle_wake_us"], max(figures["wake1_us"], figures["wake2_us"]))
+            self.assertGreater(figures["toggle_wake_us"], 24.0)
 
     def test_right_half_bit_inside_the_settling_does_not_count(self):
-        figures = self.wake(10, lucky=[3, 5])
-        self.assertAlmostEqual(figures["wake_us"], 21.0, delta=0.05)
-        self.assertEqual(figures["wrong_half_bits"], 8)
+        lucky = [first_bit(320e-6) + 2]
+        figures = self.toggle(wakes=(5, 0), lucky=lucky)
+        self.assertAlmostEqual(figures["wake1_us"], (first_centre_after(320e-6, 5) - 320e-6) * 1e6,
+                               delta=0.05)
 
     def test_slow_wake_is_measured_not_missed(self):
-        figures = self.wake(60)
-        self.assertAlmostEqual(figures["wake_us"], 121.0, delta=0.05)
-        self.assertGreater(figures["wake_reach_us"], 160)
-
-    def test_inverted_output_gives_no_figure(self):
-        with self.assertRaises(measure.MeasureError):
-            self.wake(0, sign=-1)
-
-    def test_weak_output_gives_no_figure(self):
-        with self.assertRaises(measure.MeasureError):
-            self.wake(0, swing=0.04)
+        figures = self.toggle(wakes=(0, 55))
+        self.assertAlmostEqual(figures["wake2_us"],
+                               (first_centre_after(470.05e-6, 55) - 470.05e-6) * 1e6, delta=0.05)
 
     def test_wake_too_late_to_show_gives_no_figure(self):
         with self.assertRaises(measure.MeasureError):
-            self.wake(90)
+            self.toggle(wakes=(70, 0))
 
-    def test_short_power_down_is_refused(self):
+    def test_inverted_or_weak_output_gives_no_figure(self):
         with self.assertRaises(measure.MeasureError):
-            self.wake(10, rise=0.5e-3)
+            self.toggle(sign=-1)
+        with self.assertRaises(measure.MeasureError):
+            self.toggle(swing=0.04)
 
-    def test_en_falling_again_is_refused(self):
+    def test_a_macro_that_never_ran_is_refused(self):
         with self.assertRaises(measure.MeasureError):
-            self.wake(10, en_falls=1.1e-3)
+            self.toggle(running=200)
+
+    def test_one_drop_only_is_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            self.toggle(drops=(300e-6, 700e-6))
 
     def test_garbled_and_missing_traces_are_refused(self):
-        path = wake_trace(self.folder.name, 10)
+        path = toggle_trace(self.folder.name)
         with open(path, "a") as handle:
-            handle.write(" 1.3e-03 1.0e-01 1.3e-03 2.0e-02\n")
+            handle.write(" 6.5e-04 1.0e-01 6.5e-04 2.0e-02\n")
         with self.assertRaises(measure.MeasureError):
-            measure.wake_figures(path)
+            measure.toggle_figures(path)
         os.remove(path)
         with self.assertRaises(measure.MeasureError):
-            measure.wake_figures(path)
+            measure.toggle_figures(path)
 
 
 def three_pole_loop(folder, gain, pole, extra=None, name="loop_stage1.txt", start=100e3):
