@@ -37,14 +37,26 @@ XRN10 gn9 vcmi vss sky130_fd_pr__res_high_po_0p35 l=99.5
 * pair
 * The pair's body is on its tail, in an isolated p-well like the stages'
 * cell pairs, so that its gain follows the bias over temperature.
-XM1 outn gp tail tail sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA
-XM2 outp gn tail tail sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* Each side is two units of its common-centroid array, as drawn. The first
+* unit keeps the name XM1 that the gmid bench reads.
+XM1 outn gp tail tail sky130_fd_pr__nfet_01v8 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ two units a side, 2 uA
+XM1B outn gp tail tail sky130_fd_pr__nfet_01v8 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM2 outp gn tail tail sky130_fd_pr__nfet_01v8 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ two units a side, 2 uA
+XM2B outp gn tail tail sky130_fd_pr__nfet_01v8 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * loads and pole capacitors
-XRL1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=40.9 $ 42 kohm, centres the trim range on the stages' gains
-XRL2 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=40.9
-XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 $ brings each output to 1.11 pF, pole at 3.4 MHz
-XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9
+* Each load is two strips in series, drawn interdigitated. The strips are
+* 19.97 um, so that with the second contact head the load keeps the
+* 41.7 kohm of the single 40.9 um strip at tt.
+XRL1A vdd midp vss sky130_fd_pr__res_high_po_0p35 l=19.97 $ 42 kohm, centres the trim range on the stages' gains
+XRL1B midp outp vss sky130_fd_pr__res_high_po_0p35 l=19.97
+XRL2A vdd midn vss sky130_fd_pr__res_high_po_0p35 l=19.97 $ 42 kohm, centres the trim range on the stages' gains
+XRL2B midn outn vss sky130_fd_pr__res_high_po_0p35 l=19.97
+* The pole capacitors are 20.9 um, 86 fF under the 21.9 um tile of the
+* schematic design, because the drawn cell adds that much on each output
+* (mostly the tiles' own fringe to their bottom plates, and the straps).
+XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=20.9 L=20.9 $ brings each output to 1.11 pF with its wiring, pole at 3.4 MHz
+XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=20.9 L=20.9
 
 * base tail leg, 0.70 of nominal
 XMTB lob vbn vss vss sky130_fd_pr__nfet_01v8 W=22.1 L=4 ad=6.409 as=6.409 pd=44.78 ps=44.78 $ 2.80 uA, 1% under the W rule for the wide-device excess
