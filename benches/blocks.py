@@ -270,10 +270,14 @@ def fit(folder, text):
     highpass = [g / s for g, s in zip(driven["gate"], driven["source"])]
     # The gain at 450 kHz still carries 0.005 dB of the high-pass's own
     # roll-off, which the model applies again, so it is taken out.
+    # The corner is searched below midband only. The drawn capacitors' bottom
+    # plates load the source, so the ratio also falls 3 dB near 90 MHz.
     midband = abs(at_frequency(frequency, highpass, MIDBAND))
-    params["HP_POLE_HZ"] = corner_frequency(frequency, highpass, midband, "down")
+    low = [f for f in frequency if f <= MIDBAND]
+    below = highpass[:len(low)]
+    params["HP_POLE_HZ"] = corner_frequency(low, below, midband, "down")
     params["HP_GAIN"] = midband * math.hypot(1, params["HP_POLE_HZ"] / MIDBAND)
-    params["HP_POLE_HZ"] = corner_frequency(frequency, highpass, params["HP_GAIN"], "down")
+    params["HP_POLE_HZ"] = corner_frequency(low, below, params["HP_GAIN"], "down")
 
     # input cell and offset feed, separated by the offset injection
     input_cell, offset_feed = [], []
