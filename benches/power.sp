@@ -1,4 +1,11 @@
 Chala power: supply current with en low, and the wake time after en rises
+* The bias's configuration lists the bias alone, so the other cells come
+* from their schematics here.
+.include cells/chala_bias.spice
+.include cells/chala_input.spice
+.include cells/chala_stage1.spice
+.include cells/chala_stage2.spice
+.include cells/chala_dcoc.spice
 .include benches/fixture.spice
 .param en_start=0 en_rise=1m
 .param bit=2u edge=50n small=40m bits=100

@@ -1,4 +1,11 @@
 Chala startup: bias start-up from a 1 us and a 1 ms supply ramp
+* The bias's configuration lists the bias alone, so the other cells come
+* from their schematics here.
+.include cells/chala_bias.spice
+.include cells/chala_input.spice
+.include cells/chala_stage1.spice
+.include cells/chala_stage2.spice
+.include cells/chala_dcoc.spice
 .include benches/fixture.spice
 .param ramp=1u
 

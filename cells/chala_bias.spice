@@ -38,10 +38,13 @@ XDC mirror_drain vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=
 * cascode gate
 XP4 vbc pgate vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half a PMOS unit, 0.5 uA
 XN4 vbc vbc replica_source vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail cascode density at 0.5 uA
-XRC replica_source vss vss sky130_fd_pr__res_high_po_0p35 l=480 $ 480 kohm, 0.25 V across every tail mirror at tt
+XRCA replica_source replica_mid1 vss sky130_fd_pr__res_high_po_0p35 l=160 $ 480 kohm, 0.25 V across every tail mirror at tt, folded in three strips
+XRCB replica_mid1 replica_mid2 vss sky130_fd_pr__res_high_po_0p35 l=160
+XRCC replica_mid2 vss vss sky130_fd_pr__res_high_po_0p35 l=160
 
 * common-mode level
-XRCM vdd vcmi vss sky130_fd_pr__res_high_po_0p35 l=199 $ 199 kohm at 0.5 uA, 93 mV like a stage-1 output
+XRCMA vdd cm_mid vss sky130_fd_pr__res_high_po_0p35 l=99.5 $ 199 kohm at 0.5 uA, 93 mV like a stage-1 output, folded in two strips
+XRCMB cm_mid vcmi vss sky130_fd_pr__res_high_po_0p35 l=99.5
 XN5 vcmi vbc cm_tail vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail cascode density
 XN6 cm_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a tail unit
 
