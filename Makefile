@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-LAYOUTS := $(addprefix build/layout/,chala_stage1.gds chala_stage2.gds chala_input.gds)
+LAYOUTS := $(addprefix build/layout/,chala_stage1.gds chala_stage2.gds chala_input.gds chala_bias.gds)
 
 .PHONY: all signoff test bench gmid gain-sigma trim-held-out layout pictures crossings plots ber flow characteristics
 
