@@ -1,4 +1,11 @@
 Chala loops: loop gain and margins of both gain stages and the offset loop
+* A drawn block's configuration lists that block alone, so the other cells
+* come from their schematics here.
+.include cells/chala_bias.spice
+.include cells/chala_input.spice
+.include cells/chala_stage1.spice
+.include cells/chala_stage2.spice
+.include cells/chala_dcoc.spice
 .include benches/drive.spice
 .include benches/opened.spice
 
