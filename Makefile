@@ -4,9 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-LAYOUTS := $(addprefix build/layout/,chala_stage1.gds chala_stage2.gds chala_input.gds chala_bias.gds)
+LAYOUTS := $(addprefix build/layout/,chala_stage1.gds chala_stage2.gds chala_input.gds chala_bias.gds chala_dcoc.gds \
+  chala.gds chala.lef)
 
-.PHONY: all signoff test bench gmid gain-sigma trim-held-out layout pictures crossings plots ber flow characteristics
+.PHONY: all signoff test bench gmid gain-sigma trim-held-out layout top-wires pictures crossings plots ber flow characteristics
 
 # matplotlib for the datasheet curves, in a venv of the project's own
 VENV := build/venv
@@ -51,6 +52,12 @@ layout:
 	  test -s $$file || { echo "layout: $$file was not written" >&2; exit 1; }; \
 	done
 	@echo "layout: $(LAYOUTS)"
+
+# the top cell's own wiring, extracted with the blocks taken out, as the
+# wire loads that signoff/chala.toml's benches attach above the schematic
+# top cell (cells/wires/chala.spice, a generated file)
+top-wires: layout
+	python3 layout/top_wires.py
 
 # one bench at one corner while designing, with the drawn stages
 bench: layout
@@ -126,7 +133,7 @@ plots: layout ber $(VENV)/bin/python
 # the datasheet's tables, from the last whole sign-off run in build/signoff
 characteristics:
 	python3 doc/characteristics.py doc/characteristics_chala.rst \
-	  "From \`\`signoff run signoff/chala.toml\`\` of $$(date -r build/signoff/chala/report.json +%F), with both stages extracted." \
+	  "From \`\`signoff run signoff/chala.toml\`\` of $$(date -r build/signoff/chala/report.json +%F), with every block extracted." \
 	  signoff/chala.toml build/signoff/chala/spec/values.csv
 	python3 doc/characteristics.py doc/characteristics_stages.rst \
 	  "From \`\`signoff run\`\` of each stage's configuration, $$(date -r build/signoff/chala_stage1/report.json +%F)." \

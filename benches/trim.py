@@ -11,11 +11,13 @@ ROOM_VDD = 1.8
 ROOM_TEMP = 27
 AIM_DB = 30.0
 
-# The tester's 2 mVpp tone reads about 0.14 dB above the small-signal gain,
-# because each stage's feedback pair starts to limit first and the loop
-# gain falls. The target sits that much plus half of the 0.34 dB step near
-# code 6 above 30 dB, so that the search lands on the nearest code.
-TARGET_DB = 30.31
+# The tester's 2 mVpp tone reads above the small-signal gain, because each
+# stage's feedback pair starts to limit first and the loop gain falls. The
+# target is 30 dB plus half a step plus that expansion, both read at the
+# codes the search ends on (4 to 8), as aim() prints it: 30.298, 30.296 and
+# 30.302 dB at tt, ss_hot and ff_cold, nominal samples only (run with
+# --samples 0), none of the samples that the trim rows judge.
+TARGET_DB = 30.30
 TIE_DB = 0.01
 
 

@@ -3,7 +3,7 @@
 // Chala trim bench: the search against the model, as on the tester
 module trim_tb;
   parameter real STEP_NS = 0.5;
-  parameter real TARGET_DB = 30.31;
+  parameter real TARGET_DB = 30.30;
   parameter real TIE_DB = 0.01;
 
   // a second model on a twentieth of the tone, for its small-signal gain
