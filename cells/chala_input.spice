@@ -52,11 +52,12 @@ XRL1A vdd midp vss sky130_fd_pr__res_high_po_0p35 l=19.97 $ 42 kohm, centres the
 XRL1B midp outp vss sky130_fd_pr__res_high_po_0p35 l=19.97
 XRL2A vdd midn vss sky130_fd_pr__res_high_po_0p35 l=19.97 $ 42 kohm, centres the trim range on the stages' gains
 XRL2B midn outn vss sky130_fd_pr__res_high_po_0p35 l=19.97
-* The pole capacitors are 20.9 um, 86 fF under the 21.9 um tile of the
-* schematic design, because the drawn cell adds that much on each output
-* (mostly the tiles' own fringe to their bottom plates, and the straps).
-XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=20.9 L=20.9 $ brings each output to 1.11 pF with its wiring, pole at 3.4 MHz
-XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=20.9 L=20.9
+* The pole capacitors are 20.5 um, under the 21.9 um tile of the schematic
+* design, because the drawn cell adds about 86 fF on each output (mostly
+* the tiles' own fringe to their bottom plates, and the straps) and the
+* macro's top-level wiring, to the offset loop and stage 1, about 60 fF.
+XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 $ brings each output to 1.11 pF with its wiring, pole at 3.4 MHz
+XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5
 
 * base tail leg, 0.70 of nominal
 XMTB lob vbn vss vss sky130_fd_pr__nfet_01v8 W=22.1 L=4 ad=6.409 as=6.409 pd=44.78 ps=44.78 $ 2.80 uA, 1% under the W rule for the wide-device excess

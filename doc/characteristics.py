@@ -6,11 +6,19 @@ import sys
 import tomllib
 
 SOURCES = {
-    "trim": "extracted stages, model search",
-    "model": "model against extracted stages",
+    "trim": "extracted blocks, model search",
+    "model": "model against extracted blocks",
     "rtl": "RTL in Icarus",
     "flow": "routed logic, both corners",
-    "stage": "extracted stage",
+    "stage": "extracted stage in the whole circuit",
+}
+
+# what the rest of a configuration's rows run on: chala.toml on its five
+# extracted leaf blocks, the macro's on its own flat extraction, and each
+# block's on that block extracted
+CONFIG_SOURCES = {
+    "chala": "extracted blocks",
+    "chala_macro": "extracted macro",
 }
 
 
@@ -63,7 +71,8 @@ def table(config, values_path):
     for row in rows:
         found = values.get(row["name"])
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench, "extracted stages" if "stage" not in config else "extracted stage")
+        name = os.path.splitext(os.path.basename(config))[0]
+        source = SOURCES.get(bench, CONFIG_SOURCES.get(name, "extracted block"))
         if not found:
             lines.append((row["name"], limit_text(row), "", "", "", "",
                           row.get("unit", ""), "not measured"))

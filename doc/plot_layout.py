@@ -1,4 +1,4 @@
-"""Render the drawn gain stages to small PNGs for the design notes."""
+"""Render the drawn blocks and the assembled macro to small PNGs for the datasheet and the design notes."""
 
 import os
 import sys
@@ -38,5 +38,5 @@ def render(cell, width=900):
     print(f"{target}: {os.path.getsize(target) // 1024} kB")
 
 
-for name in sys.argv[1:] or ["chala_stage1", "chala_stage2"]:
+for name in sys.argv[1:] or ["chala", "chala_input", "chala_stage1", "chala_stage2", "chala_dcoc", "chala_bias"]:
     render(name)

@@ -110,14 +110,15 @@ foreach block {chala_bias chala_input chala_stage1 chala_stage2 chala_dcoc} {
 # The chain runs left to right along the top row, and the offset loop lies
 # under it. The bias stands on end at the right, turned clockwise, so that
 # its ports, on its short end, face the bottom edge and its length spans
-# both rows. Between the rows a channel carries the bias lines, the offset
-# loop's sense and output nets and two supply straps; columns in the gaps
-# between the blocks carry the nets up to the ports. vss runs as a met4
-# strap down the left edge and met3 straps along the bottom and the
-# channel; vdd as a met4 strap down the right edge and met3 straps along
-# the top and the channel.
+# both rows. The offset loop is turned upside down, so that its outputs,
+# which are the input cell's, and its vss edge face the channel. Between
+# the rows the channel carries the bias lines, the offset loop's sense and
+# output nets and the vss strap that both rows' vss edges face; columns in
+# the gaps between the blocks carry the nets up to the ports. vss runs as a
+# met4 strap down the left edge and the channel's met3 strap; vdd as a met4
+# strap down the right edge and met3 straps along the bottom and the top.
 set left_column [expr {$strap + 1.5}]
-set column {vcmi vss vbn vbc vss dc_p dc_n vss}
+set column {vcmi vss vbn vbc vss dc_p vss dc_n vss}
 set k 0
 foreach net $column {
     set x(column,$net) [expr {$left_column + $k * $pitch}]
@@ -130,14 +131,15 @@ set x_left [expr {$left_column + ($k - 1) * $pitch + 2.3}]
 set y_bottom [expr {$strap + 4.0}]
 
 lassign $box(chala_dcoc) dx1 dy1 dx2 dy2
-place Xdcoc chala_dcoc [expr {$x_left - $dx1}] [expr {$y_bottom - $dy1}]
+place Xdcoc chala_dcoc [expr {$x_left - $dx1}] [expr {$y_bottom + $dy2}] v
 set dcoc_top [expr {$y_bottom + $dy2 - $dy1}]
 set dcoc_right [expr {$x_left + $dx2 - $dx1}]
 
-# channel: vdd strap, tracks, vss strap
-set y_vdd [expr {$dcoc_top + 1.5 + $strap / 2.0}]
-set y_track [expr {$y_vdd + $strap / 2.0 + 1.0}]
-set channel {vss sense_n sense_p vss vbn vbc vcmi vss dc_n dc_p vss}
+# channel: tracks, then the vss strap
+# The offset loop's output pair has a shield between its sides as well,
+# because their coupling counts twice against the input cell's pole.
+set y_track [expr {$dcoc_top + 1.5}]
+set channel {vss sense_n sense_p vss vbn vbc vcmi vss dc_n vss dc_p vss}
 set k 0
 set channel_shields {}
 foreach net $channel {
@@ -157,7 +159,7 @@ set input_right [expr {$x_left + $ix2 - $ix1}]
 set input_top [expr {$y_top + $iy2 - $iy1}]
 
 # gap 1, from the input cell's right edge
-set gap1 {trim3 trim2 trim1 trim0 vss vbn vbc vss dc_n dc_p vss fb1_p fb1_n vss}
+set gap1 {trim3 trim2 trim1 trim0 vss vbn vbc vss dc_n vss dc_p vss fb1_p fb1_n vss}
 set x_gap1 [expr {$input_right + 1.2}]
 set k 0
 foreach net $gap1 {
@@ -368,10 +370,11 @@ foreach y_shield $channel_shields {
         [expr {$x_shield_right + 0.15}] [expr {$y_shield + 0.15}]
 }
 set y_shield_low [lindex $channel_shields 0]
-# left column: from the bottom strap to the input cell's vss
+# left column: from beside the offset loop's ports to the channel's strap,
+# and on to the input cell's vss
+set y_column_low [expr {[lindex [terminal Xdcoc outn] 1] - 1.0}]
 foreach x_shield $column_shields {
-    rect m2 [expr {$x_shield - 0.15}] 0.85 [expr {$x_shield + 0.15}] [expr {$y_vss + 0.15}]
-    via via2 $x_shield 1.0 0.28
+    rect m2 [expr {$x_shield - 0.15}] $y_column_low [expr {$x_shield + 0.15}] [expr {$y_vss + 0.15}]
     via via2 $x_shield $y_vss 0.28
     foreach y_shield $channel_shields {
         joint $x_shield $y_shield
@@ -381,10 +384,10 @@ spur vss Xdcoc vss [lindex $column_shields end]
 set y_input_vss [lindex [terminal Xinput vss] 1]
 rect m2 [expr {[lindex $column_shields end] - 0.15}] $y_vss [expr {[lindex $column_shields end] + 0.15}] [expr {$y_input_vss + 0.15}]
 spur vss Xinput vss [lindex $column_shields end]
-# open ground: from the bottom strap up through the channel
+# open ground: from beside the sense ports up through the channel
 set x_shield $x(open,vss)
-rect m2 [expr {$x_shield - 0.15}] 0.85 [expr {$x_shield + 0.15}] [expr {$y_vss + 0.15}]
-via via2 $x_shield 1.0 0.28
+set y_open_low [expr {min([lindex [terminal Xdcoc senp] 1], [lindex [terminal Xdcoc senn] 1]) - 1.0}]
+rect m2 [expr {$x_shield - 0.15}] $y_open_low [expr {$x_shield + 0.15}] [expr {$y_vss + 0.15}]
 via via2 $x_shield $y_vss 0.28
 foreach y_shield $channel_shields {
     joint $x_shield $y_shield
@@ -417,28 +420,27 @@ foreach gap {gap1 gap2 gap3} top [list $stage1_top $stage2_top $stage2_top] {
 }
 
 # Supply
-# vss: met3 along the bottom and the channel, met4 down the left edge
-strap_x 0 $width [expr {$strap / 2.0}]
+# vss: met3 along the channel, met4 down the left edge
 strap_x 0 [expr {$bias_left + 1.0}] $y_vss
 rect m4 0 0 $strap $height
-foreach y_via [list [expr {$strap / 2.0}] $y_vss] {
-    via via3 [expr {$strap / 2.0}] $y_via 1.2
-}
-# vdd: met3 along the top and the channel, met4 down the right edge
-strap_x $x_left $width $y_vdd
+via via3 [expr {$strap / 2.0}] $y_vss 1.2
+# vdd: met3 along the bottom and the top, met4 down the right edge
+set y_strap_bottom [expr {$strap / 2.0}]
+strap_x $strap $width $y_strap_bottom
 strap_x $strap $width $y_strap_top
 rect m4 [expr {$width - $strap}] 0 $width $height
-foreach y_via [list $y_vdd $y_strap_top] {
+foreach y_via [list $y_strap_bottom $y_strap_top] {
     via via3 [expr {$width - $strap / 2.0}] $y_via 1.2
 }
 
 # blocks onto the straps
-# offset loop: vdd along its top edge; its vss came in on the left column
+# offset loop: vdd along its lower edge, as it lies; its vss came in on
+# the left column
+set y_via [lindex [terminal Xdcoc vdd] 1]
 foreach x_via {40 170 300} {
     set x_via [expr {$x_left + $x_via}]
-    set y_via [expr {$dcoc_top - 0.25}]
     up_to_m3 $x_via $y_via
-    m3 [expr {$x_via - 0.3}] [expr {$y_via - 0.3}] [expr {$x_via + 0.3}] $y_vdd
+    m3 [expr {$x_via - 0.3}] $y_strap_bottom [expr {$x_via + 0.3}] [expr {$y_via + 0.3}]
 }
 # input cell: vdd at its top left corner; its vss came in on the left column
 lassign [terminal Xinput vdd] x_via y_via

@@ -95,7 +95,7 @@ foreach {a b} {inp inn gp gn outp outn midp midn} {
 # sizes from the cell file
 set hp_side 31.5
 set hp_strip 99.5
-set pole_side 20.9
+set pole_side 20.5
 set load_strip 19.97
 set pair_width 9
 set legs {dummy_left 1.64 T0 1.64 T3 10.19 TB 22.1 T2 5.27 T1 3.02 dummy_right 3.02}
