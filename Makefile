@@ -130,18 +130,19 @@ plots: layout ber $(VENV)/bin/python
 	$(VENV)/bin/python doc/plots.py build/plots doc/plots
 
 
-# the datasheet's tables, from the last whole sign-off run in build/signoff
+# the datasheet's and the README's tables, from the last whole sign-off run
+# of each configuration in build/signoff
 characteristics:
-	python3 doc/characteristics.py doc/characteristics_chala.rst \
+	python3 doc/characteristics.py --readme README.md doc/characteristics_chala.rst \
 	  "From \`\`signoff run signoff/chala.toml\`\` of $$(date -r build/signoff/chala/report.json +%F), with every block extracted." \
 	  signoff/chala.toml build/signoff/chala/spec/values.csv
-	python3 doc/characteristics.py doc/characteristics_blocks.rst \
+	python3 doc/characteristics.py --readme README.md doc/characteristics_blocks.rst \
 	  "From \`\`signoff run\`\` of each block's configuration, $$(date -r build/signoff/chala_dcoc/report.json +%F)." \
 	  signoff/chala_stage1.toml build/signoff/chala_stage1/spec/values.csv \
 	  signoff/chala_stage2.toml build/signoff/chala_stage2/spec/values.csv \
 	  signoff/chala_input.toml build/signoff/chala_input/spec/values.csv \
 	  signoff/chala_dcoc.toml build/signoff/chala_dcoc/spec/values.csv \
 	  signoff/chala_bias.toml build/signoff/chala_bias/spec/values.csv
-	python3 doc/characteristics.py doc/characteristics_macro.rst \
+	python3 doc/characteristics.py --readme README.md doc/characteristics_macro.rst \
 	  "From \`\`signoff run signoff/chala_macro.toml\`\` of $$(date -r build/signoff/chala_macro/report.json +%F), the assembled macro extracted flat." \
 	  signoff/chala_macro.toml build/signoff/chala_macro/spec/values.csv

@@ -104,9 +104,39 @@ def write(lines, out, title):
         handle.write(rule + "\n")
 
 
+def markdown(lines, title):
+    """The same table in Markdown, for the README."""
+    header = ("Row", "Limit", "Min", "Typ (tt)", "Max", "Where min / max", "Unit", "Source")
+    text = [title, "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for line in lines:
+        cells = [cell.replace("|", "/") for cell in line]
+        text.append("| " + " | ".join(cells) + " |")
+    return "\n".join(text) + "\n"
+
+
+def replace_block(readme, name, block):
+    """Put a table between its two markers in the README."""
+    begin = f"<!-- {name}: written by doc/characteristics.py (make characteristics); do not edit -->"
+    end = f"<!-- end of {name} -->"
+    with open(readme) as handle:
+        text = handle.read()
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"{readme}: no single pair of markers for {name}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    with open(readme, "w") as handle:
+        handle.write(head + begin + "\n\n" + block + "\n" + end + tail)
+
+
 def main(arguments):
+    readme = None
+    if arguments[:1] == ["--readme"]:
+        if len(arguments) < 2:
+            arguments = []
+        else:
+            readme, arguments = arguments[1], arguments[2:]
     if len(arguments) < 4 or len(arguments) % 2:
-        print("usage: characteristics.py OUT_RST TITLE CONFIG VALUES_CSV [CONFIG VALUES_CSV ...]",
+        print("usage: characteristics.py [--readme README] OUT_RST TITLE CONFIG VALUES_CSV [CONFIG VALUES_CSV ...]",
               file=sys.stderr)
         return 2
     out, title = arguments[:2]
@@ -115,6 +145,9 @@ def main(arguments):
         for config, values_path in zip(arguments[2::2], arguments[3::2]):
             lines += table(config, values_path)
         write(lines, out, title)
+        if readme:
+            name = os.path.splitext(os.path.basename(out))[0]
+            replace_block(readme, name, markdown(lines, title.replace("``", "`")))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1

@@ -54,13 +54,13 @@ proc terminal {instance name} {
 proc across {net x1 x2 y} {
     global length
     rect m1 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
-    set length($net) [expr {[get length($net) 0] + abs($x2 - $x1)}]
+    set length($net,m1) [expr {[get length($net,m1) 0] + abs($x2 - $x1)}]
 }
 
 proc upright {net x y1 y2} {
     global length
     rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
-    set length($net) [expr {[get length($net) 0] + abs($y2 - $y1)}]
+    set length($net,m2) [expr {[get length($net,m2) 0] + abs($y2 - $y1)}]
 }
 
 proc get {name default} {
@@ -81,6 +81,53 @@ proc spur {net instance name x} {
     across $net $port_x $x $port_y
     joint $x $port_y
     return $port_y
+}
+
+# Pairs
+# A pair's two sides are drawn segment by segment alike: where they leave
+# two ports for two columns, both spurs run out to the farther column; both
+# columns span every height that either side joins; and two tracks span
+# every column that either side joins. So each side crosses its twin's
+# column or track once at every turn, and both carry the same metal, layer
+# by layer, with the same crossings.
+proc far {from a b} {
+    return [expr {abs($a - $from) > abs($b - $from) ? $a : $b}]
+}
+
+# spurs from two ports of a block to two columns; returns the ports' heights
+proc pair_spurs {a b instance port_a port_b x_a x_b} {
+    set heights {}
+    foreach net [list $a $b] name [list $port_a $port_b] x_column [list $x_a $x_b] {
+        lassign [terminal $instance $name] port_x port_y
+        across $net $port_x [far $port_x $x_a $x_b] $port_y
+        joint $x_column $port_y
+        lappend heights $port_y
+    }
+    return $heights
+}
+
+proc pair_columns {a b x_a x_b heights} {
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    upright $a $x_a $low $high
+    upright $b $x_b $low $high
+}
+
+proc pair_tracks {a b y_a y_b x_a1 x_b1 x_a2 x_b2} {
+    set low [tcl::mathfunc::min $x_a1 $x_b1 $x_a2 $x_b2]
+    set high [tcl::mathfunc::max $x_a1 $x_b1 $x_a2 $x_b2]
+    across $a $low $high $y_a
+    across $b $low $high $y_b
+    joint $x_a1 $y_a
+    joint $x_a2 $y_a
+    joint $x_b1 $y_b
+    joint $x_b2 $y_b
+}
+
+# a vss line beside a pair's spurs, from x1 to x2, tied at x_tie
+proc shield_line {x1 x2 y x_tie} {
+    rect m1 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+    joint $x_tie $y
 }
 
 # supply stacks, from met1 or met2 up to met3
@@ -139,7 +186,7 @@ set dcoc_right [expr {$x_left + $dx2 - $dx1}]
 # The offset loop's output pair has a shield between its sides as well,
 # because their coupling counts twice against the input cell's pole.
 set y_track [expr {$dcoc_top + 1.5}]
-set channel {vss sense_n sense_p vss vbn vbc vcmi vss dc_n vss dc_p vss}
+set channel {vss sense_p sense_n vss vbn vbc vcmi vss dc_n vss dc_p vss}
 set k 0
 set channel_shields {}
 foreach net $channel {
@@ -159,7 +206,7 @@ set input_right [expr {$x_left + $ix2 - $ix1}]
 set input_top [expr {$y_top + $iy2 - $iy1}]
 
 # gap 1, from the input cell's right edge
-set gap1 {trim3 trim2 trim1 trim0 vss vbn vbc vss dc_n vss dc_p vss fb1_p fb1_n vss}
+set gap1 {trim3 trim2 trim1 trim0 vss vbn vbc vss dc_p vss dc_n vss fb1_p fb1_n vss}
 set x_gap1 [expr {$input_right + 1.2}]
 set k 0
 foreach net $gap1 {
@@ -173,6 +220,7 @@ lassign $box(chala_stage1) ax1 ay1 ax2 ay2
 set stage1_left [expr {$x_gap1 + ($k - 1) * $pitch + 1.2}]
 place Xstage1 chala_stage1 [expr {$stage1_left - $ax1}] [expr {$y_top - $ay1}]
 set stage1_right [expr {$stage1_left + $ax2 - $ax1}]
+set x_vss_strap [expr {[lindex [terminal Xstage1 vss] 0] - 0.6 - 0.3}]
 set stage1_top [expr {$y_top + $ay2 - $ay1}]
 
 # gap 2
@@ -216,28 +264,23 @@ set y_strap_top [expr {$input_top + 1.5 + $strap / 2.0}]
 set height [expr {$y_strap_top + $strap / 2.0}]
 
 # open ground right of the offset loop, under the chain's right end
-set open {sense_p sense_n vss vbn vbc vcmi}
+set open {vss sense_p sense_n vss vbn vbc vcmi}
 set k 0
 foreach net $open {
     set x(open,$net) [expr {$dcoc_right + 1.2 + $k * $pitch}]
+    if {$net eq "vss"} {
+        lappend open_shields $x(open,$net)
+    }
     incr k
 }
 
 # Offset loop output into the input cell's loads and stage 1's gates
-foreach side {p n} pin {outp outn} {
-    set net dc_$side
-    set x_column $x(column,$net)
-    set x_gap $x(gap1,$net)
-    set low [spur $net Xdcoc $pin $x_column]
-    upright $net $x_column $low $y($net)
-    joint $x_column $y($net)
-    across $net $x_column $x_gap $y($net)
-    joint $x_gap $y($net)
-    set high [spur $net Xinput out$side $x_gap]
-    spur $net Xstage1 in$side $x_gap
-    upright $net $x_gap $y($net) $high
-    set free($net) [list $x_gap $high 1]
-}
+set heights [pair_spurs dc_p dc_n Xdcoc outp outn $x(column,dc_p) $x(column,dc_n)]
+pair_columns dc_p dc_n $x(column,dc_p) $x(column,dc_n) [concat $heights $y(dc_p) $y(dc_n)]
+pair_tracks dc_p dc_n $y(dc_p) $y(dc_n) $x(column,dc_p) $x(column,dc_n) $x(gap1,dc_p) $x(gap1,dc_n)
+set heights [concat [pair_spurs dc_p dc_n Xinput outp outn $x(gap1,dc_p) $x(gap1,dc_n)] \
+    [pair_spurs dc_p dc_n Xstage1 inp inn $x(gap1,dc_p) $x(gap1,dc_n)]]
+pair_columns dc_p dc_n $x(gap1,dc_p) $x(gap1,dc_n) [concat $heights $y(dc_p) $y(dc_n)]
 
 # bias lines: from the bias's ports down under it, across to the open
 # ground, up to the channel and along it, then up or down to each block
@@ -285,46 +328,33 @@ foreach net {trim3 trim2 trim1 trim0} {
 
 # stage 1 to stage 2, and back over stage 1's top to its feedback gates
 set y_fb1 [expr {$stage1_top + 1.2}]
-foreach side {p n} {
-    set net s1_$side
-    set low [spur $net Xstage2 in$side $x(gap2,$net)]
-    spur $net Xstage1 out$side $x(gap2,$net)
-    upright $net $x(gap2,$net) $low $y_fb1
-    set free($net) [list $x(gap2,$net) $low -1]
-    joint $x(gap2,$net) $y_fb1
-    across $net $x(gap2,$net) $x(gap1,fb1_$side) $y_fb1
-    joint $x(gap1,fb1_$side) $y_fb1
-    set low [spur $net Xstage1 fb$side $x(gap1,fb1_$side)]
-    upright $net $x(gap1,fb1_$side) $low $y_fb1
-    set y_fb1 [expr {$y_fb1 + $pitch}]
-}
+set heights [concat [pair_spurs s1_p s1_n Xstage2 inp inn $x(gap2,s1_p) $x(gap2,s1_n)] \
+    [pair_spurs s1_p s1_n Xstage1 outp outn $x(gap2,s1_p) $x(gap2,s1_n)]]
+pair_columns s1_p s1_n $x(gap2,s1_p) $x(gap2,s1_n) [concat $heights $y_fb1 [expr {$y_fb1 + $pitch}]]
+pair_tracks s1_p s1_n $y_fb1 [expr {$y_fb1 + $pitch}] \
+    $x(gap2,s1_p) $x(gap2,s1_n) $x(gap1,fb1_p) $x(gap1,fb1_n)
+set heights [pair_spurs s1_p s1_n Xstage1 fbp fbn $x(gap1,fb1_p) $x(gap1,fb1_n)]
+pair_columns s1_p s1_n $x(gap1,fb1_p) $x(gap1,fb1_n) [concat $heights $y_fb1 [expr {$y_fb1 + $pitch}]]
 
 # the chain's outputs: over stage 2's top to its feedback gates, to the
 # pins above the bias, and down the channel to the offset loop's sense
 set y_fb2 [expr {$stage2_top + 1.2}]
 set y_pin [expr {$bias_top + 1.5}]
-foreach side {p n} {
-    set net out_$side
-    set x_out $x(gap3,$net)
-    set low [spur $net Xstage2 out$side $x_out]
-    joint $x_out $y_fb2
-    across $net $x_out $x(gap2,fb2_$side) $y_fb2
-    joint $x(gap2,fb2_$side) $y_fb2
-    set gate [spur $net Xstage2 fb$side $x(gap2,fb2_$side)]
-    upright $net $x(gap2,fb2_$side) $gate $y_fb2
-    joint $x_out $y_pin
-    across $net $x_out [expr {$width - 0.15}] $y_pin
-    pin out$side m1 [expr {$width - 0.15}] $y_pin
-    upright $net $x_out $y(sense_$side) $y_fb2
-    joint $x_out $y(sense_$side)
-    across $net $x_out $x(open,sense_$side) $y(sense_$side)
-    joint $x(open,sense_$side) $y(sense_$side)
-    set low [spur $net Xdcoc sen$side $x(open,sense_$side)]
-    upright $net $x(open,sense_$side) $low $y(sense_$side)
-    set free($net) [list $x(open,sense_$side) $low -1]
-    set y_fb2 [expr {$y_fb2 + $pitch}]
-    set y_pin [expr {$y_pin + $pitch}]
-}
+set out_heights [pair_spurs out_p out_n Xstage2 outp outn $x(gap3,out_p) $x(gap3,out_n)]
+pair_tracks out_p out_n $y_fb2 [expr {$y_fb2 + $pitch}] \
+    $x(gap3,out_p) $x(gap3,out_n) $x(gap2,fb2_p) $x(gap2,fb2_n)
+set heights [pair_spurs out_p out_n Xstage2 fbp fbn $x(gap2,fb2_p) $x(gap2,fb2_n)]
+pair_columns out_p out_n $x(gap2,fb2_p) $x(gap2,fb2_n) [concat $heights $y_fb2 [expr {$y_fb2 + $pitch}]]
+pair_tracks out_p out_n $y_pin [expr {$y_pin + $pitch}] \
+    $x(gap3,out_p) $x(gap3,out_n) [expr {$width - 0.15}] [expr {$width - 0.15}]
+pin outp m1 [expr {$width - 0.15}] $y_pin
+pin outn m1 [expr {$width - 0.15}] [expr {$y_pin + $pitch}]
+pair_tracks out_p out_n $y(sense_p) $y(sense_n) \
+    $x(gap3,out_p) $x(gap3,out_n) $x(open,sense_p) $x(open,sense_n)
+pair_columns out_p out_n $x(gap3,out_p) $x(gap3,out_n) \
+    [concat $out_heights $y_fb2 [expr {$y_fb2 + $pitch}] $y_pin [expr {$y_pin + $pitch}] $y(sense_p) $y(sense_n)]
+set heights [pair_spurs out_p out_n Xdcoc senp senn $x(open,sense_p) $x(open,sense_n)]
+pair_columns out_p out_n $x(open,sense_p) $x(open,sense_n) [concat $heights $y(sense_p) $y(sense_n)]
 
 # inputs: straight in from the left edge
 foreach side {p n} {
@@ -347,16 +377,16 @@ foreach side {p n} {
     net_label s1_out$side m2 $x(gap2,s1_$side) [expr {$y_fb1 - 3.0}]
 }
 
-# Pairs of equal length: the shorter side's free end runs on by the
-# difference, so that both sides of every pair carry the same metal.
+# Both sides of every pair carry the same metal, layer by layer.
 foreach {a b} {dc_p dc_n s1_p s1_n out_p out_n in_p in_n} {
-    set extra [expr {$length($a) - $length($b)}]
-    set short [expr {$extra > 0 ? $b : $a}]
-    if {abs($extra) > 0.005} {
-        lassign $free($short) x_end y_end direction
-        upright $short $x_end $y_end [expr {$y_end + $direction * abs($extra)}]
+    foreach layer {m1 m2} {
+        set la [get length($a,$layer) 0]
+        set lb [get length($b,$layer) 0]
+        if {abs($la - $lb) > 0.005} {
+            error "pair $a $b: [format %.2f $la] and [format %.2f $lb] um of $layer"
+        }
     }
-    puts "pair $a $b: [format %.2f $length($a)] and [format %.2f $length($b)] um, [format %.2f $extra] um added"
+    puts "pair $a $b: [format %.2f [get length($a,m1) 0]] um of met1 and [format %.2f [get length($a,m2) 0]] um of met2 a side"
 }
 
 # Shields
@@ -375,7 +405,6 @@ set y_shield_low [lindex $channel_shields 0]
 set y_column_low [expr {[lindex [terminal Xdcoc outn] 1] - 1.0}]
 foreach x_shield $column_shields {
     rect m2 [expr {$x_shield - 0.15}] $y_column_low [expr {$x_shield + 0.15}] [expr {$y_vss + 0.15}]
-    via via2 $x_shield $y_vss 0.28
     foreach y_shield $channel_shields {
         joint $x_shield $y_shield
     }
@@ -385,12 +414,13 @@ set y_input_vss [lindex [terminal Xinput vss] 1]
 rect m2 [expr {[lindex $column_shields end] - 0.15}] $y_vss [expr {[lindex $column_shields end] + 0.15}] [expr {$y_input_vss + 0.15}]
 spur vss Xinput vss [lindex $column_shields end]
 # open ground: from beside the sense ports up through the channel
-set x_shield $x(open,vss)
 set y_open_low [expr {min([lindex [terminal Xdcoc senp] 1], [lindex [terminal Xdcoc senn] 1]) - 1.0}]
-rect m2 [expr {$x_shield - 0.15}] $y_open_low [expr {$x_shield + 0.15}] [expr {$y_vss + 0.15}]
-via via2 $x_shield $y_vss 0.28
-foreach y_shield $channel_shields {
-    joint $x_shield $y_shield
+foreach x_shield $open_shields {
+    rect m2 [expr {$x_shield - 0.15}] $y_open_low [expr {$x_shield + 0.15}] [expr {$y_vss + 0.15}]
+    via via2 $x_shield $y_vss 0.28
+    foreach y_shield $channel_shields {
+        joint $x_shield $y_shield
+    }
 }
 # over each stage's top, a vss line under and over the feedback pair,
 # tied to the gap columns on either side, which rise to meet them
@@ -405,12 +435,48 @@ foreach {from to top} [list \
     set rise($from) $y_shield
     set rise($to) $y_shield
 }
+# Beside the pairs' spurs at the blocks' edges, vss lines carry on the
+# blocks' own shields out to the farther column, so that both sides of a
+# pair have the same neighbours there as well.
+# stages' left edges: under the input pair, between it and the feedback
+# pair, and over the feedback pair
+foreach {stage gap} {Xstage1 gap1 Xstage2 gap2} {
+    lassign [terminal $stage inp] port_x y_inp
+    set fb [expr {$gap eq "gap1" ? "fb1_p" : "fb2_p"}]
+    foreach y_shield [list [expr {$y_inp - $pitch}] [expr {$y_inp + 2 * $pitch}] [expr {$y_inp + 5 * $pitch}]] {
+        shield_line [expr {$port_x - 1.0}] $x($gap,$fb) $y_shield [lindex $gap_shields($gap) end]
+    }
+}
+# stages' right edges: under and over the output pair
+foreach {stage gap far} {Xstage1 gap2 s1_n Xstage2 gap3 out_n} {
+    lassign [terminal $stage outp] port_x y_outp
+    foreach y_shield [list [expr {$y_outp - $pitch}] [expr {$y_outp + 2 * $pitch}]] {
+        shield_line $port_x $x($gap,$far) $y_shield [lindex $gap_shields($gap) 0]
+    }
+}
+# input cell's right edge
+lassign [terminal Xinput outp] port_x y_outp
+foreach y_shield [list [expr {$y_outp - $pitch}] [expr {$y_outp + 2 * $pitch}]] {
+    shield_line [expr {$port_x - 0.5}] $x(gap1,dc_n) $y_shield [lindex $gap_shields(gap1) 0]
+}
+# offset loop's edge, as it lies: its outp is the upper port
+lassign [terminal Xdcoc outp] port_x y_outp
+foreach y_shield [list [expr {$y_outp + $pitch}] [expr {$y_outp - 2 * $pitch}]] {
+    shield_line [expr {$port_x + 0.55}] $x(column,dc_p) $y_shield [lindex $column_shields end]
+}
+# the output pins
+foreach y_shield [list [expr {$y_pin - $pitch}] [expr {$y_pin + 2 * $pitch}]] {
+    shield_line $x(gap3,out_p) [expr {$width - 0.15}] $y_shield [lindex $gap_shields(gap3) end]
+}
+
 # gaps: up from the channel beside the blocks
 foreach gap {gap1 gap2 gap3} top [list $stage1_top $stage2_top $stage2_top] {
     foreach x_shield $gap_shields($gap) {
         set y_end [expr {[info exists rise($x_shield)] ? $rise($x_shield) : $top - 1.0}]
         rect m2 [expr {$x_shield - 0.15}] [expr {$y_shield_low - 0.15}] [expr {$x_shield + 0.15}] $y_end
-        via via2 $x_shield $y_vss 0.28
+        if {$x_shield > $x_vss_strap} {
+            via via2 $x_shield $y_vss 0.28
+        }
         foreach y_shield $channel_shields {
             if {$x_shield <= $x_shield_right} {
                 joint $x_shield $y_shield
@@ -420,10 +486,17 @@ foreach gap {gap1 gap2 gap3} top [list $stage1_top $stage2_top $stage2_top] {
 }
 
 # Supply
-# vss: met3 along the channel, met4 down the left edge
-strap_x 0 [expr {$bias_left + 1.0}] $y_vss
+# vss: met4 down the left edge, and a met3 strap along the channel from
+# stage 1 to the bias. The strap stays clear of the offset loop's output
+# pair, whose upper side would see more of its edge than the lower; the
+# channel's shields and the left column's vss columns carry vss past it,
+# and a met3 link joins the left strap to the first of those columns.
+strap_x $x_vss_strap [expr {$bias_left + 1.0}] $y_vss
 rect m4 0 0 $strap $height
-via via3 [expr {$strap / 2.0}] $y_vss 1.2
+set x_link [lindex $column_shields 0]
+m3 0 [expr {$y_vss - 0.3}] [expr {$x_link + 0.3}] [expr {$y_vss + 0.3}]
+via via2 $x_link $y_vss 0.28
+via via3 [expr {$strap / 2.0}] $y_vss 0.32
 # vdd: met3 along the bottom and the top, met4 down the right edge
 set y_strap_bottom [expr {$strap / 2.0}]
 strap_x $strap $width $y_strap_bottom

@@ -92,6 +92,27 @@ class Characteristics(unittest.TestCase):
         with self.assertRaises(characteristics.TableError):
             characteristics.table(self.config, self.values)
 
+    def test_readme_block_between_its_markers(self):
+        write(self.values, "row,where,value,unit,netlist\nf_high,tt,4.2,MHz,schematic\n")
+        readme = os.path.join(self.folder, "README.md")
+        begin = "<!-- demo: written by doc/characteristics.py (make characteristics); do not edit -->"
+        write(readme, f"# Demo\n\n{begin}\nold table\n<!-- end of demo -->\n\nafter\n")
+        out = os.path.join(self.folder, "demo.rst")
+        self.assertEqual(characteristics.main(["--readme", readme, out, "From ``run``.",
+                                               self.config, self.values]), 0)
+        text = open(readme).read()
+        self.assertNotIn("old table", text)
+        self.assertIn("| f_high | >= 2 | 4.2 | 4.2 | 4.2 |", text)
+        self.assertIn("From `run`.", text)
+        self.assertTrue(text.endswith("<!-- end of demo -->\n\nafter\n"))
+
+    def test_readme_without_markers_fails(self):
+        write(self.values, "row,where,value,unit,netlist\nf_high,tt,4.2,MHz,schematic\n")
+        readme = os.path.join(self.folder, "README.md")
+        write(readme, "# Demo\n")
+        out = os.path.join(self.folder, "demo.rst")
+        self.assertEqual(characteristics.main(["--readme", readme, out, "t", self.config, self.values]), 1)
+
 
 if __name__ == "__main__":
     unittest.main()
