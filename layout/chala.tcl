@@ -345,8 +345,11 @@ pair_tracks out_p out_n $y_fb2 [expr {$y_fb2 + $pitch}] \
     $x(gap3,out_p) $x(gap3,out_n) $x(gap2,fb2_p) $x(gap2,fb2_n)
 set heights [pair_spurs out_p out_n Xstage2 fbp fbn $x(gap2,fb2_p) $x(gap2,fb2_n)]
 pair_columns out_p out_n $x(gap2,fb2_p) $x(gap2,fb2_n) [concat $heights $y_fb2 [expr {$y_fb2 + $pitch}]]
-pair_tracks out_p out_n $y_pin [expr {$y_pin + $pitch}] \
-    $x(gap3,out_p) $x(gap3,out_n) [expr {$width - 0.15}] [expr {$width - 0.15}]
+# the pin wires run out from both columns to the edge, with no via there
+foreach net {out_p out_n} y_wire [list $y_pin [expr {$y_pin + $pitch}]] {
+    across $net $x(gap3,out_p) [expr {$width - 0.15}] $y_wire
+    joint $x(gap3,$net) $y_wire
+}
 pin outp m1 [expr {$width - 0.15}] $y_pin
 pin outn m1 [expr {$width - 0.15}] [expr {$y_pin + $pitch}]
 pair_tracks out_p out_n $y(sense_p) $y(sense_n) \
