@@ -11,9 +11,10 @@ about 35 uA. The gain is trimmed once on the tester by a 4-bit search,
 
 Every figure below names the run that made it and says whether it comes
 from the extracted layout, the schematic or the real-number model. In runs
-called "extracted", both gain stages are simulated from their Magic
-extraction, and the bias, the input cell and the offset loop are
-schematics with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold
+called "extracted", all five leaf blocks are simulated from their Magic
+extraction, joined by the top cell with the wire loads of the drawn
+macro's own top-level wiring; the macro's own configuration runs the
+assembled macro extracted flat. Corners are tt (1.8 V, 27 C), ss_cold
 and ss_hot (1.62 V, -40 and 125 C, high R and C) and ff_cold and ff_hot
 (1.98 V, -40 and 125 C, low R and C).
 
@@ -44,18 +45,23 @@ tail, from 0.70 to 1.30 of nominal.
 Pins
 ----
 
-Analog macro ``chala``:
+Analog macro ``chala``, 495.21 by 271.35 um, pins as in its LEF
+(``build/layout/chala.lef``, ``make layout``):
 
-==========  =========  ======  =========================================  =================================
-Pin         Direction  Domain  Level                                      Function
-==========  =========  ======  =========================================  =================================
-vdd         supply     vdd     1.62 to 1.98 V                             supply, about 35 uA
-vss         supply     vss     0 V                                        ground and substrate
-inp, inn    input      vdd     AC-coupled, 40 to 400 mVpp differential    baseband input, DC-blocked inside
-outp, outn  output     vdd     vdd - 90 mV common mode, 180 mVpk limited  to the slicer, 200 fF each
-trim3..0    input      vdd     1.8 V CMOS, static                         gain trim code, trim3 the MSB
-en          input      vdd     1.8 V CMOS, active high                    enable; low powers the macro down
-==========  =========  ======  =========================================  =================================
+==========  =========  ======  =========================================  ==================================  =================================
+Pin         Direction  Domain  Level                                      Layer, side                         Function
+==========  =========  ======  =========================================  ==================================  =================================
+vdd         supply     vdd     1.62 to 1.98 V                             met4 strap, right edge, full height  supply, about 35 uA
+vss         supply     vss     0 V                                        met4 strap, left edge, full height   ground and substrate
+inp, inn    input      vdd     AC-coupled, 40 to 400 mVpp differential    met1, left edge, y 219.40 / 220.10  baseband input, DC-blocked inside
+outp, outn  output     vdd     vdd - 90 mV common mode, 180 mVpk limited  met1, right edge, y 212.68 / 213.38 to the slicer, 200 fF each
+trim3..0    input      vdd     1.8 V CMOS, static                         met2, top edge, x 242.72 to 244.82  gain trim code, trim3 the MSB
+en          input      vdd     1.8 V CMOS, active high                    met2, bottom edge, x 470.89         enable; low powers the macro down
+==========  =========  ======  =========================================  ==================================  =================================
+
+A digital top places the macro from its GDS and LEF and instantiates the
+black box ``verilog/chala.v``, whose ports follow the top cell's order,
+with vdd and vss under ``USE_POWER_PINS``.
 
 Trim logic ``chala_trim`` (sky130_fd_sc_hd, vccd1 domain):
 
@@ -97,10 +103,15 @@ takes the code that the trim search chose at each corner, and
 
 .. include:: characteristics_chala.rst
 
-The drawn gain stages, each in its own configuration with DRC, LVS and its
-stage bench on the extraction:
+Each drawn block in its own configuration, with DRC, LVS and its own rows
+on its extraction in the whole circuit:
 
-.. include:: characteristics_stages.rst
+.. include:: characteristics_blocks.rst
+
+The assembled macro, extracted flat, with DRC, LVS and the LEF check, at
+the three corners where the top-level wiring could matter most:
+
+.. include:: characteristics_macro.rst
 
 Trim
 ----
@@ -108,7 +119,7 @@ Trim
 The search runs on the tester at 1.8 V and 27 C. The tester drives a
 2 mVpp differential tone at 450 kHz, measures the output amplitude at the
 present code, and tells ``chala_trim`` whether it lies above the target
-of 30.31 dB. For each bit from the MSB the logic sets the bit, takes one
+of 30.30 dB. For each bit from the MSB the logic sets the bit, takes one
 comparison and clears the bit when the amplitude was high, so it ends on
 the highest code whose gain lies at or below the target. At 2 mVpp the
 stages' feedback pairs begin to limit, and the tester reads 0.13 to
@@ -182,37 +193,47 @@ and for the wake time after it rises, and the chip must mask its slicer
 with a copy of ``en`` delayed by at least the 100 us budget.
 
 ``en`` may rise together with the supply or at any time after it. The
-start-up bench raises it with the supply, and the power bench 1 ms after
-it. The offset loop holds nothing through a power-down, because its
-low-pass capacitor discharges with both outputs at vdd, so every wake
-cancels the offset afresh. A nominal part has no offset to cancel, so the
-wake row runs over mismatch samples.
+start-up bench raises it with the supply, and the power bench 200 us
+after it. The offset loop holds nothing through a long power-down,
+because its low-pass capacitor discharges with both outputs at vdd, so
+such a wake cancels the offset afresh. A nominal part has no offset to
+cancel, so the wake row runs over mismatch samples.
 
-The power bench holds ``en`` low for 1 ms after the supply ramp and
-averages the supply current from 0.8 to 0.98 ms. It then raises ``en``
-together with a 40 mVpp 1010 burst of 100 half-bits at 500 kb/s. A
-half-bit is right when the output differential at its centre has the
-input's polarity and at least 50 mV, and the wake time runs from the rise
-of ``en`` to the centre of the first half-bit from which every later one
-is right. A burst that does not end in 16 right half-bits gives no figure.
-From ``signoff sim signoff/chala.toml power`` (2026-12-22) at each corner,
-extracted, with 8 mismatch samples at codes 0 and 15 for the wake:
+The power bench ramps the supply with ``en`` low and no input, averages
+the supply current from 150 to 195 us, and raises ``en`` at 200 us. The
+start-up runs from the rise of ``en`` until every tail is within 5 % of
+its final current, on the nominal part. The wake time runs from the rise
+of ``en`` to the last moment at which the differential output lies more
+than 25 mV from its final value (the mean of the last 20 us of the run),
+over 8 mismatch samples at codes 0 and 15. The toggle bench runs a
+40 mVpp 1010 burst at 500 kb/s from 20 to 620 us and drops ``en`` for
+20 us at 300 us and for 50 ns at 470 us; after each rise it finds the
+first half-bit from which every later one is right (output differential
+at the half-bit's centre of the input's polarity and at least 50 mV), and
+the row takes the worse of the two. From ``signoff run
+signoff/chala.toml`` (2026-12-23), extracted:
 
-=======  ========================  ===================
-Corner   Supply current, ``en``    Wake time, worst of
-         low, code 15 (nA)         16 samples (us)
-=======  ========================  ===================
-tt       0.15                      3.0
-ss_cold  0.11                      3.0
-ss_hot   8.0                       5.0
-ff_cold  0.15                      3.0
-ff_hot   9.1                       3.0
-=======  ========================  ===================
+=======  ======================  ==================  ==================  ======================
+Corner   Supply current, ``en``  Start-up from       Wake time, worst    Wake after ``en`` low
+         low, code 15 (nA)       ``en`` (us)         of 16 samples (us)  20 us / 50 ns, worse (us)
+=======  ======================  ==================  ==================  ======================
+tt       0.26                    6.0                 4.0                 3.0
+ss_cold  0.36                    7.2                 4.7                 3.0
+ss_hot   8.4                     7.5                 6.8                 5.0
+ff_cold  0.20                    5.1                 3.4                 3.0
+ff_hot   9.1                     5.5                 3.9                 3.0
+=======  ======================  ==================  ==================  ======================
 
-The budgets are at most 1 uA and 100 us at every corner. The wake time
-counts whole half-bits of 2 us. The first, centred 1 us after the rise,
-comes before the bias has started, and from the second every half-bit is
-right. At ss_hot it is the third.
+The budgets are at most 1 uA and 100 us at every corner (``off_current``,
+``en_startup`` at most 50 us, ``wake_time``, ``wake_toggled``). A sample
+whose offset lies within 25 mV of the outputs' rest has a wake time of
+zero. The toggle bench's figures count whole half-bits of 2 us, whose
+centres lie 1 us apart from the rises. After the 20 us drop the half-bit
+centred 1 us after the rise is still wrong while the bias starts, and from
+the next one (the one after that at ss_hot) every half-bit is right. After
+the 50 ns drop the bias has barely moved: the first half-bit is right at
+ff_cold (code 0) and ff_hot, and the second elsewhere (per-drop figures
+``wake1_us`` and ``wake2_us`` in the bench's output).
 
 Model
 -----
@@ -223,40 +244,52 @@ loops and the offset loop are closed as in the circuit, and the trim
 scales the input cell's tail by the weight of each leg. The offset loop's
 feed and low-pass each carry an excess pole near 5 MHz, because the loop
 still sets about 0.4 dB of the gain at 450 kHz. Its parameters come from
-block runs of the whole circuit at each corner. Against the transistors of
-the same run (``make signoff`` of 2026-12-22, stages
-extracted, the other blocks schematic):
+block runs of the whole circuit at each corner, where the offset loop's
+excess poles and the high-pass gain are fitted at 450 kHz; the model is
+judged against the transistors at 150 kHz and 1.5 MHz, which no fit uses.
+From the same run (``signoff run signoff/chala.toml`` of 2026-12-23,
+every block extracted):
 
-=======  ===================  ===================  =================  ==================
-Corner   Upper edge, model    Upper edge,          Gain at 450 kHz,   Limited swing,
-         (MHz)                transistors (MHz)    model error (dB)   model / transistors
-=======  ===================  ===================  =================  ==================
-tt       4.07                 4.25                 -0.009             185 / 184 mVpk
-ss_cold  3.27                 3.40                 -0.014             148 / 147 mVpk
-ss_hot   3.16                 3.28                 -0.015             236 / 234 mVpk
-ff_cold  5.22                 5.48                 -0.004             155 / 154 mVpk
-ff_hot   5.02                 5.25                 -0.005             245 / 243 mVpk
-=======  ===================  ===================  =================  ==================
+=======  ==========  ============  ====================================  ===================
+Corner   Upper edge  Upper edge,   Gain error, model minus transistors   Limited swing,
+         model       transistors   at 150 kHz / 1.5 MHz (450 kHz, fit)   model / transistors
+=======  ==========  ============  ====================================  ===================
+tt       4.01 MHz    4.13 MHz      +0.012 / -0.068 dB (-0.022)           185 / 184 mVpk
+ss_cold  3.24 MHz    3.33 MHz      +0.011 / -0.089 dB (-0.026)           148 / 147 mVpk
+ss_hot   3.14 MHz    3.21 MHz      +0.014 / -0.085 dB (-0.031)           236 / 234 mVpk
+ff_cold  5.09 MHz    5.28 MHz      +0.011 / -0.071 dB (-0.013)           155 / 154 mVpk
+ff_hot   4.90 MHz    5.06 MHz      +0.012 / -0.064 dB (-0.017)           245 / 243 mVpk
+=======  ==========  ============  ====================================  ===================
+
+The row ``model_gain`` (at most 0.3 dB) takes the worse of 150 kHz and
+1.5 MHz at each corner; the model reads low near the upper edge, where its
+one-pole cells roll off a little earlier than the transistors' (its upper
+edge is 2.3 to 3.6 % low, ``model_f_high``).
 
 Area
 ----
 
-Both gain stages are drawn. The rest is estimated from its devices' own
-area, times 1.2 for the MIM arrays and times 3 for transistors and
-resistors, which is about what the first drawn stages needed for their
-small devices. The stages as now drawn, with their shields and isolated
-p-wells, needed about half as much again.
+Every block is drawn, and the areas are the layouts' own
+(``CELL.area_um2`` of each configuration's LVS, ``make signoff`` of
+2026-12-23):
 
-============  ==========  ====================================================
+============  ==========  ===========================================
 Block         Area (um2)  Source
-============  ==========  ====================================================
-chala_stage1  7635        drawn, ``chala_stage1.area_um2`` (``make signoff``)
-chala_stage2  8933        drawn, ``chala_stage2.area_um2`` (``make signoff``)
-chala_input   15900       estimate, 20 pF of MIM for the high-pass
-chala_dcoc    19600       estimate, 18.8 pF of MIM and 4.7 Mohm of res_high_po
-chala_bias    8600        estimate
-total         61000       estimate, about 66000 with the top-level wiring
-============  ==========  ====================================================
+============  ==========  ===========================================
+chala_input   28549       drawn, ``chala_input.area_um2``
+chala_stage1  7635        drawn, ``chala_stage1.area_um2``
+chala_stage2  8933        drawn, ``chala_stage2.area_um2``
+chala_dcoc    42650       drawn, ``chala_dcoc.area_um2``
+chala_bias    11630       drawn, ``chala_bias.area_um2``
+chala         134375      the assembled macro, ``chala.area_um2``
+============  ==========  ===========================================
+
+.. figure:: chala.png
+
+   The macro as drawn (``make pictures``): the input cell, stage 1 and
+   stage 2 along the top, the offset loop upside down under them, the bias
+   on end at the right, the channel between the rows and the supply
+   straps round the edge.
 
 Curves
 ------

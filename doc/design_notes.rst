@@ -485,6 +485,128 @@ stage 2 and shorted ``s2_out2p`` to ``outp``. The capacitors now have a
 channel of their own, joined to the outputs at the right end, so stubs
 from above and below never share a band.
 
+Blocks drawn and the macro assembled
+------------------------------------
+
+The input cell, the offset loop and the bias were each drawn by one script
+under ``layout/`` and signed off in a configuration of their own (DRC, LVS
+and one row on the block) before ``chala.toml`` listed them. The notes
+below are the failures met on the way, each with its cause and fix.
+
+**The input cell's high-pass strings let the supply in.** vcmi carries the
+supply to both strings, and the first drawing ran the p and n strings in
+the same order, so each string's strips and returns saw different
+neighbours. The supply bench (1 V of AC on vdd, inputs held, no mismatch
+sample) gave 289 uV/V at 4 MHz with the input cell extracted. The strings
+now alternate in mirror order (D P1 N10 P2 N9 ... P10 N1 D), each n strip
+with its wiring the mirror of its p twin, which gave 56 uV/V. A vss line
+under the vdd strap, screening the upper row of high-pass tiles from the
+supply, brought it to 5.3 uV/V.
+
+**The stages' load order did not suit the input cell.** The stages draw
+their load strips D p n n p D, which in the input cell put the n strips
+beside each other and the p strips beside dummies, loading ``midp`` and
+``midn`` unequally. The input cell draws D p n D n p D, so each strip has
+its twin on one side and a dummy on the other. ``XCL1`` is mirrored for the
+same reason, so that both bottom-plate contact strips lie outside.
+
+**The plan's input-gain window missed the schematic.** The input cell's
+own row first took 4.5 to 5.5 dB from the plan, which the schematic
+missed at tt and ff_hot, because the loads were raised from 37 to 42 kohm
+since ("The trim range sat low"). The window is now 5.2 to 6.2 dB, the
+schematic's 5.70 dB at tt and code 8 within 0.5 dB.
+
+**The block runs found the high-pass corner near 90 MHz.** The drawn
+high-pass capacitors' bottom plates load the source, so the gate-over-
+source ratio also falls 3 dB near 90 MHz, and the search for the falling
+-3 dB point found that one. ``benches/blocks.py`` searches below the
+450 kHz midband only.
+
+**A wide offset-loop unit broke the latch-up rule.** A W=33 pair unit is
+too tall for n-diffusion within 15 um of a p-tap with taps above and below
+only (LU.2). Tap columns stand in the gaps D|A, B|B and A|D, each facing
+the sources of its two units. The bias needed one more tap on its vss
+track above the NMOS row for the same rule.
+
+**The offset loop's joints lagged the low-pass.** The first drawing ran
+the resistor strings' joints through a channel of shielded tracks, as the
+stages' loads do, and their 45 fF each lagged the low-pass so far at
+300 kHz that the stage loops' gain at ff_hot reached 1.85 (at most 1.8).
+Each joint now returns in met2 over the strip it feeds. An edge return
+with a bare strip beside it then carried 5 fF more than its twin, which
+turned common-mode ripple on the chain's outputs into a differential
+signal at the input cell's outputs (83 uV/V on the supply bench); a met2
+vss shield between every two returns and outside the outer ones fixed it.
+
+**The offset loop's pair wiring lowered the input pole.** Its drains are
+the input cell's outputs, and in its first placement their wiring inside
+the loop was long enough to lower the input pole. The pair now sits at the
+loop's edge where its outputs leave, and its drain wiring stays short.
+
+**Two half-width PMOS in the bias carried more current.** Splitting XP4
+into two W=3 halves put them in a narrower model bin: 0.60 uA against the
+W=6 device's 0.52 uA at tt, and vbc rose by 52 mV. XP4 stays one device.
+
+**Block generator names clashed in the macro.** Every block script starts
+Magic's generator names afresh, and the bias and the input cell both held
+a ``sky130_fd_pr__res_high_po_0p35_ZFHX3Z`` of different sizes. Reading
+both into one session with ``gds unique`` renames the second, but prints
+an ``Error while reading`` line, which the layout target takes for a
+failure. The top script gives each block's device cells the block's name
+in front as soon as it is read.
+
+**The first assembly's output pair of the offset loop pulled the input
+pole under its row.** The offset loop sat upright under the chain, with
+its outputs at its lower left corner, 475 um of wire a side from there to
+the input cell and stage 1, the two sides on adjacent tracks. The top
+cell's own extraction (``make top-wires``) gave 42 fF to vss and 33 fF
+between the sides, where the estimate had 15 fF, and the input cell's row
+``input_f_high`` fell to 2.603 MHz at ss_cold (at least 2.7). The offset
+loop was then turned upside down, so that its outputs face the channel
+(360 um a side), and a vss shield runs between the sides: 56 fF to vss
+and 1.4 fF between, and 2.694 MHz, still under. The input cell's pole
+capacitors went from 20.9 to 20.5 um for the wiring, which gave
+2.772 MHz (``signoff run signoff/chala_input.toml``).
+
+**Stage 1's output pair saw unequal wiring.** In the first assembly gap 1
+had no vss column beside ``fb1_n`` and the pair's lines over stage 1's top
+had no shields, so ``s1_outp`` had 8.3 fF to vss and ``s1_outn`` 4.2 fF. A
+vss column after ``fb1_n`` and a vss line under and over each stage's
+feedback pair gave 18.02 and 18.00 fF.
+
+**The top-level wiring turned supply ripple into signal.** With every
+block extracted and the top cell's extracted wire loads in place, the
+whole run (``signoff run signoff/chala.toml``, 2026-12-23) gave
+``supply_coupling`` of 152 to 279 uV/V at 4 MHz (at most 100), where the
+same blocks with the old symmetric estimate gave 7.5 uV/V at tt
+(``signoff sim signoff/chala.toml supply --corner tt --samples 0``). The
+loads from vdd carry supply ripple onto both sides of every pair in
+common, and any difference between the two sides' capacitance turns it
+into a differential signal; at the input cell's outputs, ahead of 25 dB of
+gain, 0.1 fF matters. The top cell gave 0.57 fF more to ground on
+``in_outp`` than on ``in_outn``, 3.4 fF more on ``outn`` than on
+``outp``, and couplings of 0.16 fF from ``s1_outp`` to ``in_outn`` and
+0.25 fF from ``outp`` to ``s1_outn`` where stage 1's and stage 2's input
+spurs ran beside their feedback spurs. Averaging every pair's two sides in
+the wire file gave 21.5 uV/V at tt, so the wiring was the cause. Three
+changes followed. Each pair is now drawn alike segment by segment: both
+spurs run to the farther column, both columns span every height either
+side joins, and both tracks every column, so each side crosses its twin
+once at every turn and both carry the same met1 and met2 (the script
+checks it). vss lines carry the blocks' own shields on beside the spurs at
+each block's edge and beside the output pins, and a vss column stands
+beside the sense pair in the open ground. That left 0.44 fF on the
+offset loop's output pair, from the edge of the channel's met3 vss strap,
+which the upper side saw 1.4 um nearer than the lower; the strap now
+starts at stage 1, past the pair's end, and a short met3 link joins the
+left strap to the left column's first vss column. The two sides now
+differ by 0.02 fF (56.16 and 56.14 fF), the outputs by 0.08 fF, and the
+supply bench at tt gives 11.6 uV/V at 4 MHz.
+
+**A helper of the top script hid one of Magic's.** A procedure named
+``port``, for a block's port position, replaced Magic's own ``port``
+command, which ``pin`` calls, and the script stopped. It is ``terminal``.
+
 Model and trim
 --------------
 
@@ -530,8 +652,7 @@ degrees, where it raises the chain's gain by about 0.4 dB. Both of its
 paths lag beyond their main poles, the feed pair into the input cell's
 loads by 0.08 rad and the low-pass by 0.09 rad (its res_high_po strings
 are spread RC lines), which in the model was worth 0.10 dB. Each lag fits a
-real pole near 5 MHz that holds at 100 kHz and 1 MHz as well, so the block
-runs now fit ``OFFSET_FEED_HZ`` and ``OFFSET_LP_EXCESS_HZ`` from the phase
+real pole near 5 MHz, so the block runs now fit ``OFFSET_FEED_HZ`` and ``OFFSET_LP_EXCESS_HZ`` from the phase
 at 450 kHz and the model applies them. The high-pass gain was also taken
 at 450 kHz with 0.005 dB of its own roll-off in it, which the model
 applied a second time. The code-8 error at tt is now -0.011 dB, and the
@@ -562,10 +683,40 @@ The search therefore compares a reading 0.13 to 0.15 dB above the
 small-signal gain that the rows judge. With the exact law and the old
 30.2 dB target, the search on the 27 replayed sweeps of the tt, ss and ff
 trim runs ends one code below the nearest in 7 of them, the worst at
-0.28 dB under 30 dB. The target is now 30.31 dB,
-which is the expansion plus half of the 0.34 dB step near code 6. The trim
-bench prints the expansion (``tester_expansion_db``) and the code that the
-same search picks on the transistors' own sweep (``rule_code``).
+0.28 dB under 30 dB. The target then became 30.31 dB, the expansion read
+at code 8 plus half of the 0.34 dB step near code 6. The trim bench prints
+the expansion (``tester_expansion_db``) and the code that the same search
+picks on the transistors' own sweep (``rule_code``).
+
+**The trim target was set on the samples that judge it.** The 30.31 dB
+came from the 24 replayed sweeps of the trim rows themselves, and the
+expansion at the codes the search ends on (4 to 8) is 0.103 to 0.124 dB,
+below the code-8 reading, so every large error was high (0.231 dB at
+ss_hot sample 2, code 8 where 7 is nearest). ``aim()`` in the trim bench
+now prints the target that the codes call for: 30 dB, plus half the step
+between codes k and k+1, plus the expansion at k+1, averaged over the
+boundaries from code 4 to 8. On the nominal sample only (``signoff sim
+signoff/chala.toml trim --samples 0 --corner tt,ss_hot,ff_cold``, no
+mismatch sample) it gave 30.298, 30.296 and 30.302 dB, and the target is
+30.30 dB; the whole run of 2026-12-23, with every block extracted and the
+macro's top-level wire loads, prints the same three figures. ``make trim-held-out`` then runs
+the same search on 8 samples of another draw at each of tt, ss_hot and
+ff_cold (seed 2, samples 20001 to 20008, never used to set the target).
+The trim accuracy on them is at most 0.167 dB (tt, sample 20001), against
+the 0.25 dB that ``trim_accuracy`` allows, the gain after trim 29.85 to
+30.17 dB, and 1 of the 24 trims ends one code from the nearest (run of
+2026-12-23 on the same design as the whole run; met). In the whole run's
+own 24 samples the worst is 0.219 dB (ss_hot, sample 5), and 3 end one
+code from the nearest.
+
+**The model was judged where it was fitted.** ``model_gain`` compared the
+model with the transistors at 450 kHz, where the block runs fit the
+offset loop's excess poles and the high-pass gain, so it read 0.004 to
+0.015 dB by construction. The block runs now also measure the chain at
+150 kHz and 1.5 MHz (code 8), which no fit uses, and the row takes the
+worse of the two; the bench prints both and the 450 kHz figure beside
+them. The trim law's error is quoted over the codes that it was not
+fitted at (3, 5, 6, 7 and 9 to 14) as ``law_error_db``.
 
 Power-down
 ----------
@@ -575,8 +726,10 @@ start-up sees a dead bias, so its pull-up holds ``start`` at vdd and XS3
 sinks current from ``pgate`` against the power-down pull-up. With the kick
 switch's gate tied to vdd, the power bench gave 4.36 uA at tt, 2.14 uA at
 ss_hot and 8.52 uA at ff_cold with ``en`` low, against the 1 uA budget. XS4
-(W=0.42 L=1), gated by ``en`` in series with XS3, opens the kick, and the
-off current is now 0.17 nA (ss_cold) to 13.4 nA (ff_hot). Start-up with
+(W=0.42 L=1), gated by ``en`` in series with XS3, opens the kick. In the
+whole run of 2026-12-23 (``signoff run signoff/chala.toml``, every block
+extracted) the off current at code 15 is 0.20 nA (ff_cold) to 9.1 nA
+(ff_hot). Start-up with
 ``en`` high moved by 0.05 us (6.22 us at tt).
 
 **The wake bench was too slow for CI at a fine step.** A maximum step of
@@ -599,6 +752,21 @@ the typical corner only unless the row lists its corners, so the whole run
 gave 16 wake figures, all at tt. The row now lists all five corners, and
 ``signoff sim signoff/chala.toml power`` gives 80 figures from 3 to 5 us
 (ss_hot).
+
+**The wake row could not see the offset it was for.** All 80 figures of
+that row were 3.0 or 5.0 us, the bias start-up rounded to the 2 us
+half-bit grid, equal over samples and codes, because a 40 mVpp burst
+swamps the few millivolts of offset that the offset loop has yet to
+cancel. The ``power`` bench now raises ``en`` with no input, and
+``wake_time`` is the last moment at which the differential output lies
+more than 25 mV from its final value (the mean of the run's last 20 us,
+refused if it still drifts by more than 2.5 mV), over 8 samples at every
+corner. In the whole run of 2026-12-23 it spreads from 0 (a sample whose
+offset lies within 25 mV of the outputs' rest) to 6.8 us (ss_hot), so the
+figure now moves with the sample. ``en_startup`` keeps the nominal
+start-up from ``en`` (5.1 to 7.5 us), and the ``toggle`` bench drops ``en``
+for 20 us and for 50 ns while a burst runs (``wake_toggled``, at most
+5.0 us, ss_hot, after the 20 us drop).
 
 Benches and measurements
 ------------------------

@@ -302,8 +302,8 @@ Review of the plan beyond the specification
        on the built bias with the kick left on.
      - breaks the 1 uA off-current budget
      - A switch on ``en`` (XS4) in series with the kick.
-     - ``off_current`` at every corner from a transient: at most 9 nA
-       (ff_hot) in the whole run.
+     - ``off_current`` at every corner from a transient: at most 9.1 nA
+       (ff_hot) in the whole run of 2026-12-23.
    * - P2
      - The offset loop holds nothing through a power-down, so the chain
        wakes uncorrected. A wake row on the nominal sample would not see
@@ -312,8 +312,9 @@ Review of the plan beyond the specification
      - The ``power`` bench ramps the supply with ``en`` low, so the loop
        starts empty, as after a long power-down, and ``wake_time`` runs
        over 8 mismatch samples at codes 0 and 15.
-     - ``wake_time`` at every corner, codes 0 and 15, 8 samples: 3 to
-       5 us (ss_hot), from ``signoff sim signoff/chala.toml power``.
+     - ``wake_time`` at every corner, codes 0 and 15, 8 samples, on the
+       output's settling since L10: 0 to 6.8 us (ss_hot) in the whole run
+       of 2026-12-23.
    * - P3
      - With ``en`` low both outputs rest at vdd, so the slicer sees zero
        differential and can toggle or hold a stale bit.
@@ -322,3 +323,102 @@ Review of the plan beyond the specification
        wake time after it rises, and the chip masks its slicer with a
        delayed ``en``.
      - The README's pin table and the datasheet's power-down section.
+   * - P4
+     - The trim legs are 1.64, 3.02, 5.27 and 10.19 um and the base leg
+       22.1 um, widened on purpose for narrow mirrors, so unit copies
+       would fail LVS or change the trim without its rows rerun.
+     - risk to LVS and the trim rows
+     - Each leg is one finger at its netlisted width, side by side in one
+       row and one orientation with a dummy at each end as wide as its
+       neighbour, the base leg in the middle.
+     - LVS of ``chala_input`` (54 devices match) and the trim rows on its
+       extraction in the whole run (``trim_reach_low``,
+       ``trim_reach_high``, ``trimmed_gain``, ``trim_accuracy``).
+   * - P5
+     - With the leaves listed and the top's estimates dropped, every
+       corner row would join extracted leaves by ideal wires, while the
+       offset loop's sense and return lines load nodes that set the band
+       edge and the peaking.
+     - rows blind to the top-level wiring
+     - ``layout/top_wires.py`` (``make top-wires``) extracts the drawn top
+       cell with the blocks taken out and writes ``cells/wires/chala.spice``,
+       which ``chala.toml``'s benches attach; CI fails when the committed
+       file is not what the drawn top cell gives. ``chala_macro.toml``
+       holds the band edge, the peaking, the bit errors and the 40 mVpp
+       duty on the flat extraction of the whole macro at tt, ss_hot and
+       ff_hot. The first assembly put 42 fF to vss and 33 fF between the
+       sides on each side of the offset loop's output pair, and the input
+       cell's own edge fell under its row; the loop turned upside down,
+       a shield between the sides and smaller pole capacitors fixed it.
+       The extracted loads also showed the pairs' two sides unequal by up
+       to 3.4 fF, which took ``supply_coupling`` to 279 uV/V; every pair
+       is now drawn alike segment by segment (design notes, "Blocks drawn
+       and the macro assembled"), and the row gives 11.6 to 24.6 uV/V.
+     - The rows of ``signoff run signoff/chala_macro.toml`` (``f_high`` at least 3.21 MHz at ss_hot, ``peaking`` at most 0.10 dB at ff_hot, no bit errors, ``duty_40mv`` 49.76 to 49.90 %, 2026-12-23)
+       and ``input_f_high`` in ``chala_input.toml`` (2.77 MHz at ss_cold).
+
+Review of the whole macro's first landing
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L8
+     - The trim target (30.31 dB) was set from an expansion read at code 8
+       and from the very samples that ``trim_accuracy`` judges; at the
+       codes the search ends on the expansion is 0.103 to 0.124 dB, so
+       every large error was high (0.231 dB, ss_hot sample 2).
+     - the accuracy was shown in-sample only
+     - The trim bench's ``aim()`` prints the target that the codes 4 to 8
+       call for, from their own step and expansion; on the nominal sample
+       at tt, ss_hot and ff_cold it gave 30.298, 30.296 and 30.302 dB, and
+       the target is 30.30 dB. ``make trim-held-out`` trims 8 samples of
+       another seed at each of tt, ss_hot and ff_cold, never used to set
+       the target.
+     - ``trim_accuracy`` in CI (at most 0.219 dB in the whole run of 2026-12-23) and the held-out run
+       (at most 0.167 dB on 24 samples of seed 2, design notes, "Model and trim"); the tests of
+       ``aim()`` in ``tests/test_trim_bench.py``.
+   * - L9
+     - ``model_gain`` compared at 450 kHz, where the offset loop's poles
+       and the high-pass gain were fitted, so it read 0.004 to 0.015 dB by
+       construction; the trim law's error was quoted over all 16 codes,
+       6 of which it was fitted at; the design notes claimed an agreement
+       at 100 kHz and 1 MHz that no bench printed.
+     - the model's guard no longer guarded
+     - The block runs also take the chain at 150 kHz and 1.5 MHz, which
+       no fit uses, and ``model_gain`` takes the worse; ``law_error_db``
+       runs over the codes not fitted at; the unbacked claim is gone.
+     - ``model_gain`` at every corner (0.064 to 0.089 dB in the whole run of 2026-12-23, against -0.013 to -0.031 dB at 450 kHz); ``law_error_db`` in
+       the trim bench's output.
+   * - L10
+     - All 80 ``wake_time`` figures were the bias start-up on the 2 us
+       half-bit grid, because a 40 mVpp burst swamps the offset; ``en``
+       was never toggled while running.
+     - the "outputs invalid for the wake time" rule rested on no settling
+       measured
+     - The ``power`` bench raises ``en`` with no input and
+       ``wake_time`` takes the output's settling within 25 mV of its final
+       value, over 8 samples at every corner and codes 0 and 15;
+       ``en_startup`` keeps the nominal start-up; the ``toggle`` bench
+       drops ``en`` for 20 us and for 50 ns while a burst runs
+       (``wake_toggled``, every corner).
+     - ``wake_time`` (0 to 6.8 us over 80 figures), ``en_startup`` (5.1 to 7.5 us) and
+       ``wake_toggled`` (3.0 to 5.0 us) in the whole run; the tests of the
+       power and toggle figures in ``tests/test_measure.py``.
+   * - L11
+     - The README put a 5 us wake in a run whose samples ran at tt only;
+       the design notes gave 0.17 to 13.4 nA of off current against 0.11
+       to 9.1 nA elsewhere.
+     - figures cited to the wrong run
+     - The README's and the datasheet's tables are written by
+       ``doc/characteristics.py`` from one whole run of each
+       configuration, named in their first line (``make
+       characteristics``), and the design notes cite the same run.
+     - ``tests/test_datasheet.py`` for the generator; the tables of the
+       run of 2026-12-23.
