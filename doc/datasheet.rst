@@ -48,16 +48,16 @@ Pins
 Analog macro ``chala``, 495.21 by 271.35 um, pins as in its LEF
 (``build/layout/chala.lef``, ``make layout``):
 
-==========  =========  ======  =========================================  ==================================  =================================
-Pin         Direction  Domain  Level                                      Layer, side                         Function
-==========  =========  ======  =========================================  ==================================  =================================
+==========  =========  ======  =========================================  ===================================  =================================
+Pin         Direction  Domain  Level                                      Layer, side                          Function
+==========  =========  ======  =========================================  ===================================  =================================
 vdd         supply     vdd     1.62 to 1.98 V                             met4 strap, right edge, full height  supply, about 35 uA
 vss         supply     vss     0 V                                        met4 strap, left edge, full height   ground and substrate
-inp, inn    input      vdd     AC-coupled, 40 to 400 mVpp differential    met1, left edge, y 219.40 / 220.10  baseband input, DC-blocked inside
-outp, outn  output     vdd     vdd - 90 mV common mode, 180 mVpk limited  met1, right edge, y 212.68 / 213.38 to the slicer, 200 fF each
-trim3..0    input      vdd     1.8 V CMOS, static                         met2, top edge, x 242.72 to 244.82  gain trim code, trim3 the MSB
-en          input      vdd     1.8 V CMOS, active high                    met2, bottom edge, x 470.89         enable; low powers the macro down
-==========  =========  ======  =========================================  ==================================  =================================
+inp, inn    input      vdd     AC-coupled, 40 to 400 mVpp differential    met1, left edge, y 219.40 / 220.10   baseband input, DC-blocked inside
+outp, outn  output     vdd     vdd - 90 mV common mode, 180 mVpk limited  met1, right edge, y 212.68 / 213.38  to the slicer, 200 fF each
+trim3..0    input      vdd     1.8 V CMOS, static                         met2, top edge, x 242.72 to 244.82   gain trim code, trim3 the MSB
+en          input      vdd     1.8 V CMOS, active high                    met2, bottom edge, x 470.89          enable; low powers the macro down
+==========  =========  ======  =========================================  ===================================  =================================
 
 A digital top places the macro from its GDS and LEF and instantiates the
 black box ``verilog/chala.v``, whose ports follow the top cell's order,

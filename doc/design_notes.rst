@@ -249,7 +249,7 @@ schematic: a start-up clear device drawn at cascode size, which holds the
 kick off from a slow ramp at ss_cold (147.6 us, against the 50 us limit).
 
 Stage gains over temperature
----------------------------
+----------------------------
 
 **The stage gains fell when cold.** With both stages drawn, stage 1 gave
 12.17 dB at ss_cold against 13.31 dB at ff_hot, and stage 2 10.87 against

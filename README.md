@@ -460,6 +460,8 @@ trim logic taking `cmp_valid`'s level instead of its edge (caught by
 `logic_bench`).
 In `chala_stage1`, its pairs' gate straps left uncrossed in the layout
 script and its feedback drains swapped in the netlist (both caught by
+LVS). In `chala_macro`, the top script joining the offset loop's output
+pair to stage 1's inputs the wrong way round (caught by the macro's
 LVS).
 
 ## Layout of the repository
