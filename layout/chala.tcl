@@ -153,6 +153,28 @@ foreach block {chala_bias chala_input chala_stage1 chala_stage2 chala_dcoc} {
     set box($block) [outline $block]
 }
 
+# a gap's columns from x0 on, a pitch apart; gives the last column's x
+proc columns {gap nets x0} {
+    global x gap_shields pitch
+    set k 0
+    foreach net $nets {
+        set x($gap,$net) [expr {$x0 + $k * $pitch}]
+        if {$net eq "vss"} {
+            lappend gap_shields($gap) $x($gap,$net)
+        }
+        incr k
+    }
+    return [expr {$x0 + ($k - 1) * $pitch}]
+}
+
+# a block with its lower left corner at (left, bottom); gives its right and top
+proc place_block {instance cell left bottom} {
+    global box
+    lassign $box($cell) x1 y1 x2 y2
+    place $instance $cell [expr {$left - $x1}] [expr {$bottom - $y1}]
+    return [list [expr {$left + $x2 - $x1}] [expr {$bottom + $y2 - $y1}]]
+}
+
 # Floor plan
 # The chain runs left to right along the top row, and the offset loop lies
 # under it. The bias stands on end at the right, turned clockwise, so that
@@ -164,17 +186,9 @@ foreach block {chala_bias chala_input chala_stage1 chala_stage2 chala_dcoc} {
 # the gaps between the blocks carry the nets up to the ports. vss runs as a
 # met4 strap down the left edge and the channel's met3 strap; vdd as a met4
 # strap down the right edge and met3 straps along the bottom and the top.
-set left_column [expr {$strap + 1.5}]
-set column {vcmi vss vbn vbc vss dc_p vss dc_n vss}
-set k 0
-foreach net $column {
-    set x(column,$net) [expr {$left_column + $k * $pitch}]
-    if {$net eq "vss"} {
-        lappend column_shields [expr {$left_column + $k * $pitch}]
-    }
-    incr k
-}
-set x_left [expr {$left_column + ($k - 1) * $pitch + 2.3}]
+set last [columns column {vcmi vss vbn vbc vss dc_p vss dc_n vss} [expr {$strap + 1.5}]]
+set column_shields $gap_shields(column)
+set x_left [expr {$last + 2.3}]
 set y_bottom [expr {$strap + 4.0}]
 
 lassign $box(chala_dcoc) dx1 dy1 dx2 dy2
@@ -200,61 +214,24 @@ foreach net $channel {
 set y_vss [expr {$y_track + ($k - 1) * $pitch + 1.0 + $strap / 2.0}]
 set y_top [expr {$y_vss + $strap / 2.0 + 1.5}]
 
-lassign $box(chala_input) ix1 iy1 ix2 iy2
-place Xinput chala_input [expr {$x_left - $ix1}] [expr {$y_top - $iy1}]
-set input_right [expr {$x_left + $ix2 - $ix1}]
-set input_top [expr {$y_top + $iy2 - $iy1}]
+lassign [place_block Xinput chala_input $x_left $y_top] input_right input_top
 
-# gap 1, from the input cell's right edge
-set gap1 {trim3 trim2 trim1 trim0 vss vbn vbc vss dc_p vss dc_n vss fb1_p fb1_n vss}
-set x_gap1 [expr {$input_right + 1.2}]
-set k 0
-foreach net $gap1 {
-    set x(gap1,$net) [expr {$x_gap1 + $k * $pitch}]
-    if {$net eq "vss"} {
-        lappend gap_shields(gap1) $x(gap1,$net)
-    }
-    incr k
-}
-lassign $box(chala_stage1) ax1 ay1 ax2 ay2
-set stage1_left [expr {$x_gap1 + ($k - 1) * $pitch + 1.2}]
-place Xstage1 chala_stage1 [expr {$stage1_left - $ax1}] [expr {$y_top - $ay1}]
-set stage1_right [expr {$stage1_left + $ax2 - $ax1}]
+# gap 1, from the input cell's right edge, then stage 1
+set last [columns gap1 {trim3 trim2 trim1 trim0 vss vbn vbc vss dc_p vss dc_n vss fb1_p fb1_n vss} \
+    [expr {$input_right + 1.2}]]
+lassign [place_block Xstage1 chala_stage1 [expr {$last + 1.2}] $y_top] stage1_right stage1_top
 set x_vss_strap [expr {[lindex [terminal Xstage1 vss] 0] - 0.6 - 0.3}]
-set stage1_top [expr {$y_top + $ay2 - $ay1}]
 
-# gap 2
-set gap2 {vss s1_p s1_n vss fb2_p fb2_n vss vbn vbc}
-set x_gap2 [expr {$stage1_right + 1.2}]
-set k 0
-foreach net $gap2 {
-    set x(gap2,$net) [expr {$x_gap2 + $k * $pitch}]
-    if {$net eq "vss"} {
-        lappend gap_shields(gap2) $x(gap2,$net)
-    }
-    incr k
-}
-lassign $box(chala_stage2) bx1 by1 bx2 by2
-set stage2_left [expr {$x_gap2 + ($k - 1) * $pitch + 1.2}]
-place Xstage2 chala_stage2 [expr {$stage2_left - $bx1}] [expr {$y_top - $by1}]
-set stage2_right [expr {$stage2_left + $bx2 - $bx1}]
-set stage2_top [expr {$y_top + $by2 - $by1}]
+# gap 2, then stage 2
+set last [columns gap2 {vss s1_p s1_n vss fb2_p fb2_n vss vbn vbc} [expr {$stage1_right + 1.2}]]
+lassign [place_block Xstage2 chala_stage2 [expr {$last + 1.2}] $y_top] stage2_right stage2_top
 
 # gap 3, the chain's outputs
-set gap3 {vss out_p out_n vss}
-set x_gap3 [expr {$stage2_right + 1.2}]
-set k 0
-foreach net $gap3 {
-    set x(gap3,$net) [expr {$x_gap3 + $k * $pitch}]
-    if {$net eq "vss"} {
-        lappend gap_shields(gap3) $x(gap3,$net)
-    }
-    incr k
-}
+set last [columns gap3 {vss out_p out_n vss} [expr {$stage2_right + 1.2}]]
 
 # bias on end; turned clockwise, its corner (0, height) lands on the origin
 lassign $box(chala_bias) cx1 cy1 cx2 cy2
-set bias_left [expr {$x_gap3 + ($k - 1) * $pitch + 1.6}]
+set bias_left [expr {$last + 1.6}]
 place Xbias chala_bias [expr {$bias_left - $cy1}] [expr {$y_bottom + $cx2}] 90
 set bias_right [expr {$bias_left + $cy2 - $cy1}]
 set bias_top [expr {$y_bottom + $cx2 - $cx1}]
@@ -264,15 +241,8 @@ set y_strap_top [expr {$input_top + 1.5 + $strap / 2.0}]
 set height [expr {$y_strap_top + $strap / 2.0}]
 
 # open ground right of the offset loop, under the chain's right end
-set open {vss sense_p sense_n vss vbn vbc vcmi}
-set k 0
-foreach net $open {
-    set x(open,$net) [expr {$dcoc_right + 1.2 + $k * $pitch}]
-    if {$net eq "vss"} {
-        lappend open_shields $x(open,$net)
-    }
-    incr k
-}
+columns open {vss sense_p sense_n vss vbn vbc vcmi} [expr {$dcoc_right + 1.2}]
+set open_shields $gap_shields(open)
 
 # Offset loop output into the input cell's loads and stage 1's gates
 set heights [pair_spurs dc_p dc_n Xdcoc outp outn $x(column,dc_p) $x(column,dc_n)]

@@ -150,21 +150,8 @@ foreach number {1 2 4 3 6 5 7 8 10 9} {
     }
     place XCF$number [generate sky130_fd_pr__cap_mim_m3_1 w $tile l $tile] $x $y_cap $orient
 
-    # Both plates leave by a tab below the bottom plate. The top plate's tab
-    # is met4 and drops through via3 onto a met3 pad, which must keep 1.2 um
-    # from the bottom plate and 1.34 um from the MIM layer.
-    set edge_y [expr {$y_cap - $tallest}]
-    set via_y [expr {$edge_y - 1.6}]
-    set top_x [expr {$x - $flip * 0.73}]
-    rect m4 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$y_cap - $tile / 2.0 + 0.5}]
-    rect m3 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$via_y + 0.3}]
-    via via3 $top_x $via_y 0.32
-    via via2 $top_x $via_y 0.28
-    drop $top_x $via_y $top_net cap
-    set bottom_x [expr {$x + $flip * 1.5}]
-    rect m3 [expr {$bottom_x - 0.2}] [expr {$via_y - 0.2}] [expr {$bottom_x + 0.2}] [expr {$edge_y + 0.5}]
-    via via2 $bottom_x $via_y 0.28
-    drop $bottom_x $via_y $bottom_net cap
+    # both plates leave by a tab below the bottom plate
+    cap_tabs $x $flip [expr {$y_cap - $tallest}] [expr {$y_cap - $tile / 2.0}] $top_net $bottom_net
     set x [expr {$x + $tile_pitch}]
 }
 

@@ -360,18 +360,7 @@ set y_pole [expr {$top_cap + $margin + $pole_reach}]
 foreach {name net flip} {XCL1 outp -1 XCL2 outn 1} {
     set xc [expr {$middle + $flip * ($pole_width + $tile_gap) / 2.0}]
     place $name [generate sky130_fd_pr__cap_mim_m3_1 w $pole_side l $pole_side] $xc $y_pole [expr {$flip > 0 ? 0 : "h"}]
-    set edge_y [expr {$y_pole - $pole_side / 2.0 - 0.2}]
-    set via_y [expr {$edge_y - 1.6}]
-    set top_x [expr {$xc - $flip * 0.73}]
-    rect m4 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$y_pole - $pole_side / 2.0 + 0.5}]
-    rect m3 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$via_y + 0.3}]
-    via via3 $top_x $via_y 0.32
-    via via2 $top_x $via_y 0.28
-    drop $top_x $via_y $net cap
-    set bottom_x [expr {$xc + $flip * 1.5}]
-    rect m3 [expr {$bottom_x - 0.2}] [expr {$via_y - 0.2}] [expr {$bottom_x + 0.2}] [expr {$edge_y + 0.5}]
-    via via2 $bottom_x $via_y 0.28
-    drop $bottom_x $via_y vss.cap.1 cap
+    cap_tabs $xc $flip [expr {$y_pole - $pole_side / 2.0 - 0.2}] [expr {$y_pole - $pole_side / 2.0}] $net vss.cap.1
     set cap_right [expr {$xc + $pole_width / 2.0}]
 }
 

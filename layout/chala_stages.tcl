@@ -221,21 +221,8 @@ proc draw_stage {top p sizes} {
         }
         place X${P}C$c[string toupper $half] [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $xc $y_cap $orient
 
-        # Both plates leave by a tab below the bottom plate. The top plate's tab
-        # is met4 and drops through via3 onto a met3 pad, which must keep 1.2 um
-        # from the bottom plate and 1.34 um from the MIM layer.
-        set edge_y [expr {$y_cap - $side / 2.0 - 0.2}]
-        set via_y [expr {$edge_y - 1.6}]
-        set top_x [expr {$xc - $flip * 0.73}]
-        rect m4 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$y_cap - $side / 2.0 + 0.5}]
-        rect m3 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$via_y + 0.3}]
-        via via3 $top_x $via_y 0.32
-        via via2 $top_x $via_y 0.28
-        drop $top_x $via_y $top_net cap
-        set bottom_x [expr {$xc + $flip * 1.5}]
-        rect m3 [expr {$bottom_x - 0.2}] [expr {$via_y - 0.2}] [expr {$bottom_x + 0.2}] [expr {$edge_y + 0.5}]
-        via via2 $bottom_x $via_y 0.28
-        drop $bottom_x $via_y $bottom_net cap
+        # both plates leave by a tab below the bottom plate
+        cap_tabs $xc $flip [expr {$y_cap - $side / 2.0 - 0.2}] [expr {$y_cap - $side / 2.0}] $top_net $bottom_net
         set x [expr {$x + 2 * $half_width + 1.5}]
     }
     set cap_right [expr {$x - 1.5}]

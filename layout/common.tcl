@@ -230,3 +230,21 @@ proc shields {band} {
     return $names
 }
 
+# A MIM tile's two tabs below its bottom plate, dropped onto the cap band
+# The top plate's tab is met4 and drops through via3 onto a met3 pad, which
+# must keep 1.2 um from the bottom plate and 1.34 um from the MIM layer;
+# the bottom plate's leaves on met3. flip (1 or -1) mirrors them with the
+# tile; edge_y is the lower edge of the tile's drawn shapes.
+proc cap_tabs {x flip edge_y plate_bottom top_net bottom_net} {
+    set via_y [expr {$edge_y - 1.6}]
+    set top_x [expr {$x - $flip * 0.73}]
+    rect m4 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$plate_bottom + 0.5}]
+    rect m3 [expr {$top_x - 0.3}] [expr {$via_y - 0.3}] [expr {$top_x + 0.3}] [expr {$via_y + 0.3}]
+    via via3 $top_x $via_y 0.32
+    via via2 $top_x $via_y 0.28
+    drop $top_x $via_y $top_net cap
+    set bottom_x [expr {$x + $flip * 1.5}]
+    rect m3 [expr {$bottom_x - 0.2}] [expr {$via_y - 0.2}] [expr {$bottom_x + 0.2}] [expr {$edge_y + 0.5}]
+    via via2 $bottom_x $via_y 0.28
+    drop $bottom_x $via_y $bottom_net cap
+}
