@@ -299,8 +299,9 @@ the runs that the make target makes, each named below.
 
 .. figure:: plots/gain.png
 
-   Gain against frequency at code 8 at each corner, with the stages
-   extracted (solid) and on the schematic (dashed).
+   Gain against frequency at code 8 at each corner, with every block
+   extracted and the macro's top-level wire loads (solid) and on the
+   schematic (dashed).
    ``signoff sim signoff/chala.toml ac --at trim_code=8 --samples 0``, with
    and without ``--schematic``.
 
@@ -333,10 +334,11 @@ halves are. The first curve takes the chip's slicer to need 50 mV, the
 slicer sensitivity that the design plan budgets for (Chala architecture,
 "Budgets") and the burst bench's bit criterion. An output inside +-50 mV
 counts as an error, so at 2 mVpp and below every bit is wrong, and the
-curve marks where the limited output reaches 50 mV (1475 errors in 2000
-bits at 3 mVpp, 123 at 4 mVpp, 1 at 5 mVpp and none from 6 mVpp). It
-shows the gain, not the noise. The second curve is a slicer of zero
-threshold that holds its last decision while the output is exactly zero,
-which shows the noise-limited sensitivity of the amplifier itself: 129
-errors at 0.5 mVpp, 1 at 1 mVpp and none from 2 mVpp (``make plots`` of
-2026-12-22, model at tt with the redrawn stages' block runs).
+curve marks where the limited output reaches 50 mV (1348 errors in 2000
+bits at 3 mVpp, 54 at 4 mVpp and none from 5 mVpp). It shows the gain,
+not the noise. The second curve is a slicer of zero threshold that holds
+its last decision while the output is exactly zero, which shows the
+noise-limited sensitivity of the amplifier itself: 114 errors at
+0.5 mVpp, 18 at 0.7 mVpp, 1 at 1 mVpp and none from 2 mVpp (``make
+plots`` of 2026-12-23, model at tt with the block runs of every block
+extracted).
