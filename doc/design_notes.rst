@@ -603,6 +603,14 @@ left strap to the left column's first vss column. The two sides now
 differ by 0.02 fF (56.16 and 56.14 fF), the outputs by 0.08 fF, and the
 supply bench at tt gives 11.6 uV/V at 4 MHz.
 
+**An output pin stopped short of the macro's edge.** The output pins'
+wires first ended in a via at the edge, as every other pair joint does.
+Magic's LEF then gave each output pin only the via's pad on met1 and met2,
+0.05 um inside the edge, and the pad's overhang made the macro 495.24 um
+wide where its vdd strap ends at 495.21. The pin wires now run out from
+both columns to the edge with no via there: each pin is a met1 wire that
+meets the edge, and the macro is 495.21 um wide.
+
 **A helper of the top script hid one of Magic's.** A procedure named
 ``port``, for a block's port position, replaced Magic's own ``port``
 command, which ``pin`` calls, and the script stopped. It is ``terminal``.

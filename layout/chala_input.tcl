@@ -50,41 +50,6 @@ proc trim_switch {name w l x y drain gate source} {
     tie $side_x $gate_y $gate
 }
 
-# every met1 track, just long enough for what lands on it
-# As the shared procedure, but each band's shields start where given,
-# because only the signal channel crosses the high-pass half.
-proc tracks {pairs shield_span} {
-    global track span
-    foreach band {low cap high} {
-        set far($band) -1e9
-    }
-    foreach key [array names span] {
-        lassign [split $key ,] net band
-        set far($band) [expr {max($far($band), [lindex $span($key) 1])}]
-    }
-    foreach {a b} $pairs {
-        foreach band {low cap high} {
-            if {![info exists span($a,$band)] || ![info exists span($b,$band)]} {
-                continue
-            }
-            lassign $span($a,$band) low_a high_a
-            lassign $span($b,$band) low_b high_b
-            set joined [list [expr {min($low_a, $low_b)}] [expr {max($high_a, $high_b)}]]
-            set span($a,$band) $joined
-            set span($b,$band) $joined
-        }
-    }
-    foreach key [array names track vss.*] {
-        lassign [split $key ,] net band
-        set span($key) [list [dict get $shield_span $band] $far($band)]
-    }
-    foreach key [array names span] {
-        lassign $span($key) low high
-        set y $track($key)
-        rect m1 [expr {$low - 0.3}] [expr {$y - 0.15}] [expr {$high + 0.3}] [expr {$y + 0.15}]
-    }
-}
-
 cellname create chala_input
 load chala_input
 foreach {a b} {inp inn gp gn outp outn midp midn} {
@@ -395,71 +360,19 @@ for {set s 0} {$s < [llength $rows]} {incr s} {
 set left_end [expr {$middle_res - $load_strip / 2.0}]
 set right_end [expr {$middle_res + $load_strip / 2.0}]
 set vdd_x [expr {$left_end - 1.7}]
-set right_x [expr {$right_end + 2.6}]
-set left_x [expr {$vdd_x - 0.9}]
-set array_shields {}
-foreach group $groups {
-    set top_y [expr {$y_res + ([lindex $group end] - $half) * $strip_pitch}]
-    set column_top [expr {[llength $group] > 1 ? $top_y + 0.3 : $top_y}]
-    set right_far [expr {$right_x + ([llength $group] - 1) * $pitch}]
-    set left_far [expr {$left_x - ([llength $group] - 1) * $pitch}]
-    foreach s $group {
-        set y_strip [expr {$y_res + ($s - $half) * $strip_pitch}]
-        set row [lindex $rows $s]
-        if {$row eq "dummy"} {
-            set left_net $strap_vss
-            set right_net $strap_vss
-        } else {
-            lassign $row side part
-            set left_net [expr {$part == 1 ? "vdd" : "mid$side"}]
-            set right_net [expr {$part == 1 ? "mid$side" : "out$side"}]
-        }
-        set reach_out [expr {[llength $group] > 1 ? 0.3 : 0.0}]
-
-        rect m1 $right_end [expr {$y_strip - 0.13}] [expr {$right_far + $reach_out}] [expr {$y_strip + 0.13}]
-        tie $right_x $y_strip $right_net high
-        stub $right_x $y_strip $column_top
-        set right_x [expr {$right_x + $pitch}]
-
-        if {$left_net eq "vdd"} {
-            via via1 $vdd_x $y_strip 0.26
-        } else {
-            rect m1 [expr {$left_far - $reach_out}] [expr {$y_strip - 0.13}] $left_end [expr {$y_strip + 0.13}]
-            tie $left_x $y_strip $left_net high
-            stub $left_x $y_strip $column_top
-            set left_x [expr {$left_x - $pitch}]
-        }
-    }
-
-    # shield above the group, in li between the heads as well
-    if {$group ne [lindex $groups end]} {
-        set y_shield [expr {$top_y + $strip_pitch / 2.0}]
-        lappend array_shields [list $y_shield $right_x $left_x]
-        foreach {x1 x2} [list [expr {$right_end - 0.3}] [expr {$right_end + 2.4}] \
-            [expr {$left_end - 2.4}] [expr {$left_end + 0.3}]] {
-            rect li $x1 [expr {$y_shield - 0.085}] $x2 [expr {$y_shield + 0.085}]
-        }
-        foreach x [list [expr {$right_end + 2.315}] [expr {$left_end - 2.315}]] {
-            box [um [expr {$x - 0.085}]] [um [expr {$y_shield - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y_shield + 0.085}]]
-            sky130::mcon_draw
-        }
-        set right_x [expr {$right_x + $pitch}]
-        set left_x [expr {$left_x - $pitch}]
+set ys {}
+set nets {}
+for {set s 0} {$s < [llength $rows]} {incr s} {
+    lappend ys [expr {$y_res + ($s - $half) * $strip_pitch}]
+    set row [lindex $rows $s]
+    if {$row eq "dummy"} {
+        lappend nets [list $strap_vss $strap_vss]
+    } else {
+        lassign $row side part
+        lappend nets [expr {$part == 1 ? [list vdd mid$side] : [list mid$side out$side]}]
     }
 }
-set out_x $right_x
-set right_last [expr {$right_x - $pitch + 0.3}]
-set left_last [expr {$left_x + $pitch - 0.3}]
-set shield_top [expr {$y_res + $half * $strip_pitch + 0.3}]
-foreach shield $array_shields {
-    lassign $shield y_shield column_right column_left
-    rect m1 $right_end [expr {$y_shield - 0.08}] $right_last [expr {$y_shield + 0.08}]
-    tie $column_right $y_shield $strap_vss high
-    stub $column_right $y_shield $shield_top
-    rect m1 $left_last [expr {$y_shield - 0.08}] $left_end [expr {$y_shield + 0.08}]
-    tie $column_left $y_shield $strap_vss high
-    stub $column_left $y_shield $shield_top
-}
+set out_x [strap_loads $groups $ys $nets $left_end $right_end $strap_vss]
 
 # supply straps along the top and bottom edges
 set joint [expr {max($core_right, $out_x, $cap_right) + 1.0}]
@@ -540,7 +453,9 @@ foreach net {outp outn vbn vbc trim0 trim1 trim2 trim3} {
     reach $net low [expr {$right - 0.3}]
     pin $net m1 [expr {$right - 0.3}] $track($net,low)
 }
-tracks {inp inn gp gn outp outn midp midn} [dict create low 0.3 cap $shield_left high $shield_left]
+# every met1 track; only the signal channel crosses the high-pass half, so
+# each band's shields start where given
+lines {inp inn gp gn outp outn midp midn} -1e9 [dict create low 0.3 cap $shield_left high $shield_left]
 
 gds write chala_input.gds
 

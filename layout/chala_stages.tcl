@@ -279,81 +279,21 @@ proc draw_stage {top p sizes} {
     set left_end [expr {$middle_res - $strip / 2.0}]
     set right_end [expr {$middle_res + $strip / 2.0}]
     set vdd_x [expr {$left_end - 1.7}]
-    set right_x [expr {$right_end + 2.6}]
-    set left_x [expr {$vdd_x - 0.9}]
-    set array_shields {}
-    foreach group $groups {
-        set top_y [expr {$y_res + ([lindex $group end] - 6.5) * $strip_pitch}]
-        set column_top [expr {[llength $group] > 1 ? $top_y + 0.3 : $top_y}]
-        set right_far [expr {$right_x + ([llength $group] - 1) * $pitch}]
-        set left_far [expr {$left_x - ([llength $group] - 1) * $pitch}]
-        foreach s $group {
-            set y [expr {$y_res + ($s - 6.5) * $strip_pitch}]
-            set row [lindex $rows $s]
-            if {$row eq "dummy"} {
-                set left_net $strap_vss
-                set right_net $strap_vss
-            } else {
-                lassign $row c side part
-                set mid ${p}_mid$c$side
-                set out [expr {$c == 3 ? "out$side" : "${p}_out$c$side"}]
-                set left_net [expr {$part == 1 ? "vdd" : $mid}]
-                set right_net [expr {$part == 1 ? $mid : $out}]
-            }
-            set reach_out [expr {[llength $group] > 1 ? 0.3 : 0.0}]
-
-            rect m1 $right_end [expr {$y - 0.13}] [expr {$right_far + $reach_out}] [expr {$y + 0.13}]
-            tie $right_x $y $right_net high
-            stub $right_x $y $column_top
-            set right_x [expr {$right_x + $pitch}]
-
-            if {$left_net eq "vdd"} {
-                via via1 $vdd_x $y 0.26
-            } else {
-                rect m1 [expr {$left_far - $reach_out}] [expr {$y - 0.13}] $left_end [expr {$y + 0.13}]
-                tie $left_x $y $left_net high
-                stub $left_x $y $column_top
-                set left_x [expr {$left_x - $pitch}]
-            }
-        }
-
-        # shield above the group, its vss columns drawn below
-        # The strips' heads are li and poly, which a met1 shield leaves
-        # exposed, so an li shield runs between the heads as well.
-        if {$group ne [lindex $groups end]} {
-            set y_shield [expr {$top_y + $strip_pitch / 2.0}]
-            lappend array_shields [list $y_shield $right_x $left_x]
-            foreach {x1 x2} [list [expr {$right_end - 0.3}] [expr {$right_end + 2.4}] \
-                [expr {$left_end - 2.4}] [expr {$left_end + 0.3}]] {
-                rect li $x1 [expr {$y_shield - 0.085}] $x2 [expr {$y_shield + 0.085}]
-            }
-            foreach x [list [expr {$right_end + 2.315}] [expr {$left_end - 2.315}]] {
-                box [um [expr {$x - 0.085}]] [um [expr {$y_shield - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y_shield + 0.085}]]
-                sky130::mcon_draw
-            }
-            set right_x [expr {$right_x + $pitch}]
-            set left_x [expr {$left_x - $pitch}]
+    set ys {}
+    set nets {}
+    for {set s 0} {$s < 14} {incr s} {
+        lappend ys [expr {$y_res + ($s - 6.5) * $strip_pitch}]
+        set row [lindex $rows $s]
+        if {$row eq "dummy"} {
+            lappend nets [list $strap_vss $strap_vss]
+        } else {
+            lassign $row c side part
+            set mid ${p}_mid$c$side
+            set out [expr {$c == 3 ? "out$side" : "${p}_out$c$side"}]
+            lappend nets [expr {$part == 1 ? [list vdd $mid] : [list $mid $out]}]
         }
     }
-    set out_x $right_x
-
-    # Every shield runs out past the last column and every shield column runs
-    # up past the top strip. A shield that stopped at its own column left the
-    # lower strap of the next group half bare, and a column that started at
-    # its shield left the group's first column without a vss neighbour, so
-    # the upper strap of every group saw more vss than the lower one.
-    set right_last [expr {$right_x - $pitch + 0.3}]
-    set left_last [expr {$left_x + $pitch - 0.3}]
-    set shield_top [expr {$y_res + 6.5 * $strip_pitch + 0.3}]
-    foreach shield $array_shields {
-        lassign $shield y_shield column_right column_left
-        rect m1 $right_end [expr {$y_shield - 0.08}] $right_last [expr {$y_shield + 0.08}]
-        tie $column_right $y_shield $strap_vss high
-        stub $column_right $y_shield $shield_top
-        rect m1 $left_last [expr {$y_shield - 0.08}] $left_end [expr {$y_shield + 0.08}]
-        tie $column_left $y_shield $strap_vss high
-        stub $column_left $y_shield $shield_top
-    }
+    set out_x [strap_loads $groups $ys $nets $left_end $right_end $strap_vss]
 
     # vdd: the bar on the strips' left ends, over the array to the left edge,
     # and down to the n-well ring's tap

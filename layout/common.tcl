@@ -76,7 +76,8 @@ proc local_track {net name x1 x2} {
 # every met1 track, just long enough for what lands on it
 # Both sides of a pair run exactly as far, and every shield runs the whole
 # band, so that each side sees the same neighbours along its length.
-proc lines {pairs spine} {
+# Shields start at the spine, or where shield_start (a dict by band) says.
+proc lines {pairs spine {shield_start {}}} {
     global track span
     foreach band {low cap high} {
         set far($band) $spine
@@ -99,7 +100,8 @@ proc lines {pairs spine} {
     }
     foreach key [array names track vss.*] {
         lassign [split $key ,] net band
-        set span($key) [list $spine $far($band)]
+        set low [expr {$shield_start eq "" ? $spine : [dict get $shield_start $band]}]
+        set span($key) [list $low $far($band)]
     }
     foreach key [array names span] {
         lassign $span($key) low high
@@ -247,4 +249,77 @@ proc cap_tabs {x flip edge_y plate_bottom top_net bottom_net} {
     rect m3 [expr {$bottom_x - 0.2}] [expr {$via_y - 0.2}] [expr {$bottom_x + 0.2}] [expr {$edge_y + 0.5}]
     via via2 $bottom_x $via_y 0.28
     drop $bottom_x $via_y $bottom_net cap
+}
+
+# Straps of a load array whose strips run from left_end to right_end
+# ys holds each strip's height and nets each strip's {left right} nets (a
+# left net of vdd lands on the vdd bar at left_end - 1.7). Each group's
+# straps run out to its farther column and its columns start above its
+# upper strip, so that the straps of one group cross each other's column
+# once. A met1 shield (and li between the heads) separates the groups, each
+# down its own vss column, and every shield runs out past the last column
+# and every shield column up past the top strip, so the lower and the upper
+# strap of a group have the same shields. Gives the x beyond the last
+# right-hand column.
+proc strap_loads {groups ys nets left_end right_end strap_vss} {
+    global pitch strip_pitch
+    set vdd_x [expr {$left_end - 1.7}]
+    set right_x [expr {$right_end + 2.6}]
+    set left_x [expr {$vdd_x - 0.9}]
+    set array_shields {}
+    foreach group $groups {
+        set top_y [lindex $ys [lindex $group end]]
+        set column_top [expr {[llength $group] > 1 ? $top_y + 0.3 : $top_y}]
+        set right_far [expr {$right_x + ([llength $group] - 1) * $pitch}]
+        set left_far [expr {$left_x - ([llength $group] - 1) * $pitch}]
+        foreach s $group {
+            set y [lindex $ys $s]
+            lassign [lindex $nets $s] left_net right_net
+            set reach_out [expr {[llength $group] > 1 ? 0.3 : 0.0}]
+
+            rect m1 $right_end [expr {$y - 0.13}] [expr {$right_far + $reach_out}] [expr {$y + 0.13}]
+            tie $right_x $y $right_net high
+            stub $right_x $y $column_top
+            set right_x [expr {$right_x + $pitch}]
+
+            if {$left_net eq "vdd"} {
+                via via1 $vdd_x $y 0.26
+            } else {
+                rect m1 [expr {$left_far - $reach_out}] [expr {$y - 0.13}] $left_end [expr {$y + 0.13}]
+                tie $left_x $y $left_net high
+                stub $left_x $y $column_top
+                set left_x [expr {$left_x - $pitch}]
+            }
+        }
+
+        # shield above the group; the strips' heads are li and poly, which
+        # a met1 shield leaves exposed, so an li shield runs between them
+        if {$group ne [lindex $groups end]} {
+            set y_shield [expr {$top_y + $strip_pitch / 2.0}]
+            lappend array_shields [list $y_shield $right_x $left_x]
+            foreach {x1 x2} [list [expr {$right_end - 0.3}] [expr {$right_end + 2.4}] \
+                [expr {$left_end - 2.4}] [expr {$left_end + 0.3}]] {
+                rect li $x1 [expr {$y_shield - 0.085}] $x2 [expr {$y_shield + 0.085}]
+            }
+            foreach x [list [expr {$right_end + 2.315}] [expr {$left_end - 2.315}]] {
+                box [um [expr {$x - 0.085}]] [um [expr {$y_shield - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y_shield + 0.085}]]
+                sky130::mcon_draw
+            }
+            set right_x [expr {$right_x + $pitch}]
+            set left_x [expr {$left_x - $pitch}]
+        }
+    }
+    set right_last [expr {$right_x - $pitch + 0.3}]
+    set left_last [expr {$left_x + $pitch - 0.3}]
+    set shield_top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    foreach shield $array_shields {
+        lassign $shield y_shield column_right column_left
+        rect m1 $right_end [expr {$y_shield - 0.08}] $right_last [expr {$y_shield + 0.08}]
+        tie $column_right $y_shield $strap_vss high
+        stub $column_right $y_shield $shield_top
+        rect m1 $left_last [expr {$y_shield - 0.08}] $left_end [expr {$y_shield + 0.08}]
+        tie $column_left $y_shield $strap_vss high
+        stub $column_left $y_shield $shield_top
+    }
+    return $right_x
 }

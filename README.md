@@ -286,9 +286,10 @@ crosses its twin once at every turn and both carry the same met1 and met2
 differs). The offset loop's output pair has a vss shield between its
 sides as well as outside, since their coupling counts twice against the
 input cell's pole; the other pairs have a shield on each side, vss lines
-carry the blocks' own shields on beside the spurs at each block's edge,
-and a vss line runs under and over each stage's feedback pair where it
-crosses the stage's top. vss is a met4 strap down the left edge and a met3
+carry the blocks' own shields on beside the pairs' spurs at both stages'
+edges, the input cell's outputs and the offset loop's outputs, and beside
+the output pins, and a vss line runs under and over each stage's feedback
+pair where it crosses the stage's top. vss is a met4 strap down the left edge and a met3
 strap along the channel from stage 1 to the bias, clear of the offset
 loop's output pair; vdd a met4 strap down the right edge and met3 straps
 along the bottom and the top; each 2 um wide for a macro of under 60 uA.
