@@ -24,7 +24,8 @@ signoff: layout
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test: $(VENV)/bin/python
+# the views' tests read the LEF that layout writes
+test: $(VENV)/bin/python layout
 	$(VENV)/bin/python -m unittest discover -s tests -v
 
 $(VENV)/bin/python: doc/requirements.txt

@@ -103,6 +103,12 @@ takes the code that the trim search chose at each corner, and
 
 .. include:: characteristics_chala.rst
 
+``supply_coupling`` is the nominal part's, with no mismatch sample, so it
+is not the part's supply rejection. The resistive loads carry the supply's
+ripple to the cells' output common mode, device mismatch turns a share of
+it into a differential signal that the later cells amplify, and the
+``supply`` bench runs no mismatch sample to measure that.
+
 Each drawn block in its own configuration, with DRC, LVS and its own rows
 on its extraction in the whole circuit:
 

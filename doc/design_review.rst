@@ -235,7 +235,8 @@ as schematics).
        capacitances agrees within 0.57 fF.
      - The ``supply`` bench and the project row ``supply_coupling``
        (at most 100 uV/V at 4 MHz, every corner, no mismatch sample):
-       8.4 uV/V at tt and 27.9 uV/V at ss_hot in the whole run.
+       11.6 uV/V at tt and 24.6 uV/V at ss_hot in the whole run of
+       2026-12-23.
    * - L5
      - The load strips ran 1p 2p 3p 3n 2n 1n, one strip a resistor, so a
        linear gradient split cell 1's loads most.
@@ -422,3 +423,10 @@ Review of the whole macro's first landing
        characteristics``), and the design notes cite the same run.
      - ``tests/test_datasheet.py`` for the generator; the tables of the
        run of 2026-12-23.
+   * - L12
+     - ``supply_coupling`` read as the part's supply rejection, though it
+       has no mismatch sample; the LEF gave no pin a direction or use.
+     - a user misled
+     - Both documents say so; the macro's script sets each pin's class and
+       use.
+     - ``tests/test_views.py``.

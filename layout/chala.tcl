@@ -519,6 +519,22 @@ foreach net {vss vdd} x1 [list 0 [expr {$width - $strap}]] {
     port make
 }
 
+# each pin's direction and use for the LEF, as in the README's pin table:
+# a digital top's flow reads them from there, and its power grid connects
+# only pins of use power or ground
+foreach net {inp inn trim3 trim2 trim1 trim0 en} {
+    port $net class input
+    port $net use signal
+}
+foreach net {outp outn} {
+    port $net class output
+    port $net use signal
+}
+port vdd class inout
+port vdd use power
+port vss class inout
+port vss use ground
+
 puts "macro: [format %.2f $width] x [format %.2f $height] um, [format %.0f [expr {$width * $height}]] um2"
 
 select top cell

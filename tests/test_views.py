@@ -1,5 +1,6 @@
 """The macro's views for an integrator: the Verilog stub against the top cell,
-and the generated top-level wire loads against their generator."""
+the LEF's pin directions and uses against the stub, and the generated
+top-level wire loads against their generator."""
 
 import os
 import pathlib
@@ -58,6 +59,38 @@ class Stub(unittest.TestCase):
                                          os.path.join(ROOT, "verilog", "chala.v")],
                                         capture_output=True, text=True)
                 self.assertEqual(result.returncode, 0, result.stderr)
+
+
+def lef_pins(text):
+    """{pin: (DIRECTION, USE)} of each PIN of a LEF macro, None where it has none."""
+    pins = {}
+    for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", text,
+                                 re.MULTILINE | re.DOTALL):
+        direction = re.search(r"^\s*DIRECTION\s+(\w+)\s*;", body, re.MULTILINE)
+        use = re.search(r"^\s*USE\s+(\w+)\s*;", body, re.MULTILINE)
+        pins[name] = (direction.group(1) if direction else None, use.group(1) if use else None)
+    return pins
+
+
+class Lef(unittest.TestCase):
+    """The LEF that make layout writes (make test draws it first)."""
+
+    LEF = os.path.join(ROOT, "build", "layout", "chala.lef")
+    USES = {"vdd": "POWER", "vss": "GROUND"}
+
+    def test_every_pin_has_the_stubs_direction_and_its_use(self):
+        if not os.path.isfile(self.LEF):
+            self.fail(f"{self.LEF} is missing; make layout writes it")
+        pins = lef_pins(pathlib.Path(self.LEF).read_text())
+        stub = pathlib.Path(os.path.join(ROOT, "verilog", "chala.v")).read_text()
+        expected = dict((name, (direction.upper(), self.USES.get(name, "SIGNAL")))
+                        for direction, name in stub_ports(stub))
+        self.assertEqual(pins, expected)
+
+    def test_a_pin_with_no_direction_or_use_reads_as_none(self):
+        text = "\n".join(["  PIN vdd", "    PORT", "      LAYER met4 ;", "    END", "  END vdd",
+                          "  PIN en", "    DIRECTION INPUT ;", "    USE SIGNAL ;", "  END en"])
+        self.assertEqual(lef_pins(text), {"vdd": (None, None), "en": ("INPUT", "SIGNAL")})
 
 
 class TopWires(unittest.TestCase):

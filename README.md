@@ -383,6 +383,12 @@ top-level wiring's own asymmetry. From the whole run named in "Results":
 | ff_cold | 10.6 uV/V | 20.7 uV/V |
 | ff_hot | 10.0 uV/V | 20.1 uV/V |
 
+`supply_coupling` is the nominal part's, with no mismatch sample, so it is
+not the part's supply rejection. The resistive loads carry the supply's
+ripple to the cells' output common mode, device mismatch turns a share of
+it into a differential signal that the later cells amplify, and the
+`supply` bench runs no mismatch sample to measure that.
+
 The project row `supply_coupling` asks for at most 100 uV/V at 4 MHz at
 every corner. The first drawn stages gave 731 uV/V at 4 MHz and tt; the
 first assembly of the macro, whose pairs' two sides differed by up to
@@ -398,7 +404,7 @@ The pictures are drawn by `doc/plot_layout.py` (`make pictures`).
 | Schematic | `cells/`, one hand-written ngspice subcircuit a block; `cells/chala.spice` is the top cell, instances only | hand-written |
 | Layout scripts | `layout/`, one Magic script a block (`chala_stages.tcl` for both gain stages), `chala.tcl` for the macro, `common.tcl` for their shared procedures | hand-written |
 | GDS | `build/layout/chala.gds` for the macro, `build/layout/chala_*.gds` for each block (not committed) | `make layout` |
-| LEF abstract | `build/layout/chala.lef`: size, the pins of the table above, every other shape under an obstruction (not committed) | `make layout` (Magic's `lef write -hide`) |
+| LEF abstract | `build/layout/chala.lef`: size, the pins of the table above with their direction (vdd and vss inout) and use (vdd power, vss ground, the rest signal), every other shape under an obstruction (not committed) | `make layout` (Magic's `lef write -hide`); `tests/test_views.py` holds each pin's direction and use to the stub |
 | Verilog stub | `verilog/chala.v`, a black box with the macro's pins in the top cell's order, vdd and vss under `USE_POWER_PINS` | hand-written; `tests/test_views.py` holds it to `cells/chala.spice` |
 | Extracted netlist | the macro's flat extraction, with the schematic's port order, under `build/signoff/chala_macro/netlists/chala.spice`, and each block's under its own configuration (not committed) | `make signoff`, or `signoff extract signoff/chala_macro.toml chala` |
 | Top-level wire loads | `cells/wires/chala.spice`, the top cell's own wiring for benches that run the schematic top cell | `make top-wires` (generated) |
@@ -429,7 +435,8 @@ and `chala_input`, `chala_stage1`, `chala_stage2`, `chala_dcoc` and
 
 Run the project's own tests (the measurements, the block-run fits, the
 bench scripts' failure paths, the flow report reader, the datasheet
-generators, the crossings record and the views). The first run makes a venv under
+generators, the crossings record and the views). It draws the layout
+first, since the views' tests read the LEF. The first run makes a venv under
 `build/venv` with matplotlib from PyPI:
 
     make test
