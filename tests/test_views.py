@@ -12,6 +12,7 @@ import tempfile
 import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+STUB = os.path.join(ROOT, "verilog", "chala.v")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import top_wires  # noqa: E402
 
@@ -33,7 +34,7 @@ def stub_ports(text):
 class Stub(unittest.TestCase):
 
     def setUp(self):
-        self.text = pathlib.Path(os.path.join(ROOT, "verilog", "chala.v")).read_text()
+        self.text = pathlib.Path(STUB).read_text()
 
     def test_ports_are_the_top_cells_in_its_order(self):
         names = [name for _, name in stub_ports(self.text)]
@@ -56,7 +57,7 @@ class Stub(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             for defines in ([], ["-DUSE_POWER_PINS"]):
                 result = subprocess.run(["iverilog", *defines, "-o", os.path.join(folder, "stub"),
-                                         os.path.join(ROOT, "verilog", "chala.v")],
+                                         STUB],
                                         capture_output=True, text=True)
                 self.assertEqual(result.returncode, 0, result.stderr)
 
@@ -82,9 +83,8 @@ class Lef(unittest.TestCase):
         if not os.path.isfile(self.LEF):
             self.fail(f"{self.LEF} is missing; make layout writes it")
         pins = lef_pins(pathlib.Path(self.LEF).read_text())
-        stub = pathlib.Path(os.path.join(ROOT, "verilog", "chala.v")).read_text()
         expected = dict((name, (direction.upper(), self.USES.get(name, "SIGNAL")))
-                        for direction, name in stub_ports(stub))
+                        for direction, name in stub_ports(pathlib.Path(STUB).read_text()))
         self.assertEqual(pins, expected)
 
     def test_a_pin_with_no_direction_or_use_reads_as_none(self):

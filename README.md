@@ -373,7 +373,11 @@ The `supply` bench puts 1 V of AC on vdd with both inputs held at zero
 through the 10 kohm source, and prints the differential output over the
 chain's own differential gain at 1 and 4 MHz. A symmetric schematic gives
 zero, so with no mismatch sample the figure is the drawn blocks' and the
-top-level wiring's own asymmetry. From the whole run named in "Results":
+top-level wiring's own asymmetry, and not the part's supply rejection: the
+resistive loads carry the supply's ripple to the cells' output common mode,
+and device mismatch turns a share of it into a differential signal that
+the later cells amplify, which this bench does not measure. From the whole
+run named in "Results":
 
 | Corner | 1 MHz | 4 MHz |
 |---|---|---|
@@ -382,12 +386,6 @@ top-level wiring's own asymmetry. From the whole run named in "Results":
 | ss_hot | 5.2 uV/V | 24.6 uV/V |
 | ff_cold | 10.6 uV/V | 20.7 uV/V |
 | ff_hot | 10.0 uV/V | 20.1 uV/V |
-
-`supply_coupling` is the nominal part's, with no mismatch sample, so it is
-not the part's supply rejection. The resistive loads carry the supply's
-ripple to the cells' output common mode, device mismatch turns a share of
-it into a differential signal that the later cells amplify, and the
-`supply` bench runs no mismatch sample to measure that.
 
 The project row `supply_coupling` asks for at most 100 uV/V at 4 MHz at
 every corner. The first drawn stages gave 731 uV/V at 4 MHz and tt; the
